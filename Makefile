@@ -1,0 +1,57 @@
+# silvern: what a user asks for.
+#   make sim    the main job: the whole slice converts the 32-step ramp at tt, printing its codes
+#   make test   builds the encoder for d_cosim, checks the co-simulation set-up, runs the
+#               measurement tests and `signoff run` on every configuration in signoff/, and
+#               prints signoff/pending (what is not met or not built yet)
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+NGSPICE  ?= ngspice
+
+COSIM := build/cosim
+ENCODER_SV := rtl/silvern_encoder.sv
+
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim cosim-check sim pytest signoff test
+
+all: test
+
+# The encoder compiled for ngspice's d_cosim (simulation="ivlng"): one build per capture edge.
+# File names stay lower case: ngspice lowers the case of a path in sim_args.
+cosim: $(COSIM)/silvern_encoder.vvp $(COSIM)/silvern_encoder_negedge.vvp
+
+$(COSIM)/silvern_encoder.vvp: $(ENCODER_SV)
+	@mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+$(COSIM)/silvern_encoder_negedge.vvp: $(ENCODER_SV)
+	@mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -Wall -P silvern_encoder.CAPTURE_NEGEDGE=1 -o $@ $<
+
+# The co-simulation set-up (bridges, port order, reset, both capture edges) in plain ngspice;
+# fails unless every code read back is the expected one and no bit is unknown.
+cosim-check: cosim
+	@for deck in cosim_check cosim_check_negedge; do \
+	  echo "== tests/cases/$$deck.sp"; \
+	  (cd tests/cases && $(NGSPICE) -b $$deck.sp) > $(COSIM)/$$deck.log 2>&1; \
+	  grep -E '^(code_|failures|unknown_bits)' $(COSIM)/$$deck.log; \
+	  grep -qx 'failures = 0' $(COSIM)/$$deck.log && grep -qx 'unknown_bits = 0' $(COSIM)/$$deck.log \
+	    || { echo "cosim-check: $$deck failed (log: $(COSIM)/$$deck.log)"; exit 1; }; \
+	done
+
+# The main job: the ramp through the whole slice at the typical corner (schematic).
+sim: cosim
+	$(SIGNOFF) sim signoff/silvern.toml ramp --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off: only a last line of SIGNOFF PASS is signed off. The pending list is printed
+# whatever the verdict.
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending: not met or not built yet"; cat signoff/pending; exit $$status
+
+test: cosim cosim-check pytest signoff

@@ -1,0 +1,22 @@
+Design review cases that held
+=============================
+
+Cases found by reading the plan and the specification that the project checked and found to
+hold, in its own words, with what now covers each. The project's review table of R1 to R12 is
+in ``doc/review.md``.
+
+Arbiter offset was measured nowhere
+-----------------------------------
+
+The plan gives each arbiter an offset budget of 1 ps sigma, but no row, bench or model used it.
+The stage bench measures only the lines (t1 - t2); the ramp and the DNL sweep run without
+mismatch; a model that takes one arbiter's skew sweep moves all fifteen thresholds together.
+Yet arbiter offsets add straight to the threshold differences: neighbouring thresholds differ
+by sqrt(2) times the offset sigma, so a 6 ps sigma would give 8.5 ps (0.47 LSB) of code-width
+spread with every locked row still met.
+
+What covers it now: the ``arbiter`` bench sweeps one arbiter's d-to-ck skew with its real loads
+and prints the skew at which its decision flips (``offset_ps``); the project's own row
+``arbiter_offset_sigma`` (signoff/silvern.toml) holds its sigma over 30 fixed-seed mismatch runs
+to 1 ps. The rule for the model, not built yet, stands in its description in the pending list:
+each of the model's fifteen arbiters takes its own offset draw, with the sigma of that row.

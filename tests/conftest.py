@@ -1,0 +1,6 @@
+"""Puts the project root on the import path, so that `pytest` finds the package `model` from any folder."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))

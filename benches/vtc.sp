@@ -38,10 +38,10 @@ xclk clk smp smp_b VDDC 0 silvern_clkbuf
 xbias iref vbn_vtc vbp_det vbn_l vbp_l VDDB 0 silvern_bias
 xvtc vin vref smp smp_b vbn_vtc vbp_det start stop VDDV 0 silvern_vtc
 * loads: each line's dummy stage 0, then its stage 1 (slow line: start; fast line: stop)
-xl0s start l0s vbn_l vbp_l VDDL 0 silvern_dstage nst=2
-xl1s l0s l1s vbn_l vbp_l VDDL 0 silvern_dstage nst=2
-xl0f stop l0f vbn_l vbp_l VDDL 0 silvern_dstage nst=3
-xl1f l0f l1f vbn_l vbp_l VDDL 0 silvern_dstage nst=3
+xl0s start l0s vbn_l vbp_l VDDL 0 silvern_dstage nst=4
+xl1s l0s l1s vbn_l vbp_l VDDL 0 silvern_dstage nst=4
+xl0f stop l0f vbn_l vbp_l VDDL 0 silvern_dstage nst=6
+xl1f l0f l1f vbn_l vbp_l VDDL 0 silvern_dstage nst=6
 
 * replica detector for the static trip (same devices as the cell's detector, same vbp_det)
 vgr grep 0 PWL(0 0.6 4n 0.6 24n 0.2)

@@ -4,12 +4,15 @@
 * arbiter output q_k drives a kit cell (sg13g2_buf_1, as the encoder's flop input would) before
 * a 10 ps bridge into the encoder, which runs as RTL in Icarus through ngspice's d_cosim (R8).
 * The encoder draws nothing in ngspice; its power comes from the flow's report.
-* Build the encoder first: `make cosim` writes build/cosim/silvern_encoder.vvp.
+* Build the encoder first: `make cosim` writes build/cosim/silvern_encoder_negedge.vvp.
 .include silvern_vernier.sp
 
-* encoder as d_cosim (Icarus), capture at clk rise (CAPTURE_NEGEDGE = 0; the ramp prints the
-* capture and hold margins that this choice rests on). Each .model stays on one line.
-.model silvern_encoder_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/silvern_encoder.vvp"]
+* encoder as d_cosim (Icarus), capture at clk fall (CAPTURE_NEGEDGE = 1): a conversion's q is
+* registered at the next clk fall, as the next conversion starts, while the arbiters' latches
+* still hold it. The lines take ~16 x 150 ps after the stop edge, so the last decision comes
+* after the clk rise that ends the conversion half-cycle (doc/failures.md); the ramp prints the
+* capture and hold margins that this choice rests on. Each .model stays on one line.
+.model silvern_encoder_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/silvern_encoder_negedge.vvp"]
 .model silvern_tobit adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model silvern_tovolt dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 

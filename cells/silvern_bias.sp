@@ -19,14 +19,16 @@ XMP1 pdet pdet VDD VDD sg13_lv_pmos w=0.25u l=0.5u  $ PMOS diode at 5 uA: each d
 XR1 pdet vbp_det VSS rppd w=0.5u l=10u              $ ~20 kOhm filter
 XC1 VDD vbp_det cap_cmim w=10u l=10u                $ 0.15 pF to VDD: holds Vsg of the pull-ups through a detector edge
 * --- line bias (line section): 10 uA through a PMOS diode (vbp_l) and back through an NMOS diode (vbn_l).
-* The diodes set the starve gates ~0.2 V below full drive: a stacked starved inverter in this kit
-* is already ~2x a kit inverter, so the lines are lightly starved and the starve devices act as
-* Iref-dependent series devices more than as strict mirrors (see benches/lsb.sp, lsb_ps*Iref).
+* The diodes set the starve gates ~0.1-0.15 V inside the rails (tt: vbn_l 1.07 V, vbp_l 0.12 V):
+* a stacked inverter in this kit is already ~2.5x slower than a kit inverter, so the lines are
+* only lightly starved and the starve devices act as Iref-dependent series devices more than as
+* strict mirrors (see benches/lsb.sp, lsb_ps*Iref). The PMOS copy XMP3 runs in triode at these
+* levels: vbn_l is set by the ratio of XMP3 and the long NMOS diode (ss 1.08 V, ff 1.05 V).
 XMN2a vbp_l vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 2: 5 uA
 XMN2b vbp_l vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 2 of 2: 10 uA into the PMOS line diode
-XMP2 vbp_l vbp_l VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ PMOS line diode: min W, so 10 uA gives Vsg ~1.0 V (lines lightly starved)
+XMP2 vbp_l vbp_l VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ PMOS line diode: min W, so 10 uA gives Vsg ~1.08 V (lines lightly starved)
 XMP3 vbn_l vbp_l VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ copy of the line diode: 10 uA into the NMOS line diode
-XMN3 vbn_l vbn_l VSS VSS sg13_lv_nmos w=0.15u l=2u   $ NMOS line diode: min W, long L, so 10 uA gives Vgs ~1.0 V
+XMN3 vbn_l vbn_l VSS VSS sg13_lv_nmos w=0.15u l=6u   $ NMOS line diode: min W, long L, so vbn_l sits ~1.07 V (l=2u gave 0.90 V and stages ~25% slower)
 XC2 VDD vbp_l cap_cmim w=12u l=12u                  $ 0.22 pF: holds the PMOS starve gates through 15 stages' edges
 XC3 vbn_l VSS cap_cmim w=12u l=12u                  $ 0.22 pF: holds the NMOS starve gates likewise
 .ends silvern_bias

@@ -5,14 +5,16 @@ slice's pin, the four code bits and the fifteen buffered arbiter outputs. This p
 finds the conversions in it, by the clock, and prints, as `name = number`:
 
     codes, reversals, vin_code1_v, vin_code15_v   the transfer (via model.measure)
-    capture_margin_ps   least time from a conversion's last arbiter decision to the clk rise
-                        that captures it (the encoder's capture edge); the flop's setup is not
-                        subtracted here
+    capture_margin_ps   least time from a conversion's last arbiter decision to the clk edge
+                        that captures it (the encoder's capture edge, --capture); the flop's
+                        setup is not subtracted here
     hold_margin_ps      least time from a capture edge to the next conversion's first decision
 
 Timing of one conversion (architecture, "Conversion timing"): vin is held at clk fall F_i,
-converted while clk is low, captured into the encoder at the next rise R_i, and its code is
-registered one rise later: it is read just before the rise after that (latency 2).
+converted while clk is low, captured into the encoder at the next capture edge (the next clk
+rise, or with --capture fall the next clk fall, as the next conversion starts), and its code is
+registered one capture edge later: it is read just before the capture edge after that
+(latency 2).
 """
 
 import argparse
@@ -73,15 +75,20 @@ def conversions(t, clk, vdd, start_after):
     return falls[falls > start_after], rises
 
 
-def analyse(t, vin, clk, bits, q, vdd, steps, start_after, latency=2, read_before=0.1e-9):
-    """Per-step (vin, code) and the capture margins. bits: (n, 4) LSB first; q: (n, 15)."""
+def analyse(t, vin, clk, bits, q, vdd, steps, start_after, latency=2, read_before=0.1e-9,
+            capture_edge="rise"):
+    """Per-step (vin, code) and the capture margins. bits: (n, 4) LSB first; q: (n, 15).
+    capture_edge: "rise" or "fall", the clk edge at which the encoder registers."""
+    if capture_edge not in ("rise", "fall"):
+        raise ValueError(f"capture edge {capture_edge!r}: give rise or fall")
     falls, rises = conversions(t, clk, vdd, start_after)
+    edges = rises if capture_edge == "rise" else crossings(t, clk, vdd / 2, rising=False)
     if len(falls) < steps:
         raise ValueError(f"only {len(falls)} conversions after {start_after:g} s, {steps} asked for")
     vins, codes, setup, hold = [], [], [], []
     for i in range(steps):
         fall = falls[i]
-        after = rises[rises > fall]
+        after = edges[edges > fall + 1e-12]
         if len(after) < latency + 1:
             raise ValueError(f"step {i}: the run ends before its code is registered")
         capture, read = after[0], after[latency] - read_before
@@ -95,7 +102,7 @@ def analyse(t, vin, clk, bits, q, vdd, steps, start_after, latency=2, read_befor
             for rising in (True, False):
                 for edge in crossings(t[window], q[window, k], vdd / 2, rising):
                     last = edge if last is None else max(last, edge)
-            nxt = (t > capture) & (t < (falls[i + 1] + 2.5e-9 if i + 1 < len(falls) else t[-1]))
+            nxt = (t > capture) & (t < after[1])   # up to the capture edge of the next conversion
             for rising in (True, False):
                 for edge in crossings(t[nxt], q[nxt, k], vdd / 2, rising):
                     first_next = edge if first_next is None else min(first_next, edge)
@@ -114,13 +121,15 @@ def main(argv=None):
     parser.add_argument("--start-after", type=float, required=True, help="seconds of settling before the first sample")
     parser.add_argument("--conversions", type=int, required=True, help="conversions that the deck simulates in all")
     parser.add_argument("--log", help="the run's ngspice log, for seconds per conversion")
+    parser.add_argument("--capture", choices=("rise", "fall"), default="rise",
+                        help="the clk edge at which the encoder registers (its CAPTURE_NEGEDGE)")
     args = parser.parse_args(argv)
     if not np.isfinite(args.vdd):
         parser.error("give --vdd (or run under signoff, which sets SIGNOFF_VDD)")
     try:
         t, cols = read_table(args.table, 2 + 4 + 15)
         vin, codes, setup, hold = analyse(t, cols[:, 0], cols[:, 1], cols[:, 2:6], cols[:, 6:21], args.vdd,
-                                          args.steps, args.start_after)
+                                          args.steps, args.start_after, capture_edge=args.capture)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

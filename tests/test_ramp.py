@@ -15,9 +15,10 @@ def square(t, period, first_rise, high):
     return np.where((t >= first_rise) & (phase < high), VDD, 0.0)
 
 
-def synthetic(codes_in, decision_delay=1.2e-9, start=40e-9, nflush=3):
-    """vin steps applied 0.5 ns into a conversion; code out two rises after capture; q edges
-    decision_delay after the fall that starts each conversion."""
+def synthetic(codes_in, decision_delay=1.2e-9, start=40e-9, nflush=3, capture="rise"):
+    """vin steps applied 0.5 ns into a conversion; code out two capture edges after the sample
+    (capture at clk rise, or at clk fall); q edges decision_delay after the fall that starts
+    each conversion."""
     n = len(codes_in)
     t = np.arange(0, start + (n + nflush + 1) * TPER, 5e-12)
     clk = square(t, TPER, 2e-9, 2e-9)
@@ -30,7 +31,8 @@ def synthetic(codes_in, decision_delay=1.2e-9, start=40e-9, nflush=3):
         decided = fall + decision_delay
         for k in range(15):
             q[t >= decided, k] = VDD if k < code else 0.0
-        registered = fall + 2e-9 + TPER          # second rise after the sample
+        # second capture edge after the sample: a rise, or with capture at fall two falls on
+        registered = fall + 2e-9 + TPER if capture == "rise" else fall + 2 * TPER
         for b in range(4):
             bits[t >= registered, b] = VDD * ((code >> b) & 1)
     return t, vin, clk, bits, q
@@ -54,6 +56,22 @@ def test_margins_follow_the_decision_time():
     t, vin, clk, bits, q = synthetic([0, 4, 9, 2, 7], decision_delay=1.7e-9)
     _, _, setup, _ = ramp.analyse(t, vin, clk, bits, q, VDD, 5, 41e-9)
     assert min(setup) == pytest.approx(0.3e-9, abs=20e-12)
+
+
+def test_capture_at_fall():
+    # codes registered at falls; decisions 2.6 ns after the fall: 1.4 ns before the next fall
+    codes_in = [0, 4, 9, 2, 7, 15]
+    t, vin, clk, bits, q = synthetic(codes_in, decision_delay=2.6e-9, capture="fall")
+    _, codes, setup, hold = ramp.analyse(t, vin, clk, bits, q, VDD, len(codes_in), 41e-9,
+                                         capture_edge="fall")
+    assert list(codes) == codes_in
+    assert min(setup) == pytest.approx(1.4e-9, abs=20e-12)
+    assert min(hold) == pytest.approx(2.6e-9, abs=20e-12)
+    # timed against the clk rise instead, no decision lies before its capture edge
+    _, _, setup, _ = ramp.analyse(t, vin, clk, bits, q, VDD, len(codes_in), 41e-9)
+    assert setup == []
+    with pytest.raises(ValueError):
+        ramp.analyse(t, vin, clk, bits, q, VDD, len(codes_in), 41e-9, capture_edge="both")
 
 
 def test_too_short_a_run_raises():

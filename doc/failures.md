@@ -14,3 +14,68 @@
   is not reset gave unknown code bits (the dac bridge's mid-supply level), which read as 0 and
   so matched the expected code 0 after reset: failures = 0, only unknown_bits = 4. Fix: a read
   with any unknown bit counts as a failure.
+
+## Vernier lines (silvern_dstage, silvern_bias line section)
+
+- **Starve on the measured edge only pumped the line bias.** A first stage starved only the
+  edge that is measured (mid falling, out rising). Each edge's starve gate took channel charge
+  from vbn_l or vbp_l and nothing gave it back: ~7 uA out of the 10 uA line bias, and vbn_l sagged
+  by ~130 mV over a conversion (lsb bench, tt, schematic). Fix: both pull-up and pull-down of
+  both inverters are starved with equal devices, so the starve device that turns on in one
+  inverter is matched by the one that turns off in the other.
+- **Stages four times slower than planned.** The first sizes (starve devices L = 0.26u, 5 and 10
+  fingers; line diodes giving vbn_l 0.90 V) gave t1 = 216 ps and t2 = 195 ps a stage (lsb bench,
+  tt, schematic), against the plan's 55 and 37 ps: the fast line alone then took 3.1 ns, longer
+  than a clock period. Cause: in this kit a stacked (switch plus starve) inverter is ~2.5x
+  slower than a kit inverter of the same load (scratch runs at tt: plain inverter 22 ps, stack
+  with both devices fully on 59 ps), and the delay is set mostly by self-loading, so widening
+  every device together changes little. Fix: starve devices at L = 0.13u, switches equal on both
+  edges, the line diodes lengthened (NMOS l = 6u) so the starve gates sit ~0.1-0.15 V inside the
+  rails, and the finger counts 4 (slow) and 6 (fast): t1 = 170 ps, t2 = 151 ps, LSB 18.2 ps (lsb
+  bench, tt, schematic). The plan's 55 ps stage is out of reach with starved stacks here; the
+  conversion timing below follows from it.
+- **Last decision after the conversion half-cycle.** With stop at up to ~1.07 ns after clk fall
+  (VTC start at 0.72 ns plus 0.34 ns of full-scale skew, vtc bench, tt) and 16 fast stages of
+  ~151 ps, the last arbiter decides ~3.5 ns after clk fall, past the clk rise at 2.0 ns that
+  would capture it. Fix: the encoder captures at the next clk fall (CAPTURE_NEGEDGE = 1), while
+  the arbiters' latches still hold the decision; the lines are pipelined (equal set and reset
+  edges, so every tap is low again before the next conversion's edge reaches it). The ramp
+  prints capture_margin_ps and hold_margin_ps; at the slow corners the margin runs out (see
+  signoff/pending).
+
+## VTC (silvern_vtc)
+
+- **Bootstrapped gate overstresses its pull-down.** The bootstrapped NMOS gate of the sampling
+  switch rises to about vin + VDD in sampling (up to ~2.2 V at 1.0 V input). A single NMOS
+  pulling that gate down in conversion sees all of it across its drain. Fix so far: a cascode
+  (Mb3, gate at VDD) in the pull-down, so the switch Mb4 sees at most ~0.6 V; Mb3 itself still
+  sees ~1.6 V drain to source at 1.0 V input, above the supply range. Open: listed in
+  signoff/pending until the pull-down is split so that no device sees more than the supply.
+
+## Vernier array (silvern_vernier, silvern_arbiter)
+
+- **The TDC transfer sits about 6 LSB low, so the DNL sweep misses its first codes.** The dnl
+  bench (skew -20 to 300 ps in 2 ps steps, 4 interleaved runs, tt, schematic) read code 5
+  already at its first point (applied skew -20.2 ps at the array's pins) and code 15 from
+  152 ps on, with no reversal; scratch runs of the same deck from -200 to -20 ps in 20 ps steps
+  (tt, schematic) read code 0 up to -100 ps, code 1 at -80 ps and code 3 at -60 ps. So T_1 lies
+  near -90 ps, where the plan puts it near +18 ps, and T_1 .. T_5 are outside the sweep: the
+  bench exits non-zero and dnl_tt is not measured. The edges it did bracket, T_6 .. T_15, lie
+  16 to 20 ps apart (mean 17.4 ps): a partial reading, not the row's figure. Cause: not found
+  yet. Arbiter k reads 1 from a skew of about k x 17.4 ps - 110 ps on, for every k: an offset
+  common to all arbiters (their decision or the taps ahead of it), not the lines' t1 - t2.
+  Fix: open; the arbiter bench's offset_ps measures one arbiter, and the sweep keeps the
+  plan's range until the offset is mended.
+
+## Arbiter (silvern_arbiter)
+
+- **A d edge up to ~120 ps late still read 1.** The first arbiter's sense amplifier compared dp
+  (d through two inverters) with dn (d through one inverter), clocked by cki (ck through two
+  inverters). dn fell one inverter after d, before the tail turned on; with dn low and dp not
+  yet high neither side discharged, and the amplifier waited for dp: the decision went to d
+  for any d edge before roughly ck + 120 ps. Scratch bisection of one arbiter with 140 ps
+  input ramps (tt, schematic) put the flip at d lagging ck by 138 ps; the dnl bench saw the
+  whole transfer ~6 LSB low (arbiter k read 1 from k x 17.4 ps - 110 ps). Fix: the input pair
+  compares the two edges themselves, dp on M1 and cki on M2 (cki also clocks the tail), with
+  equal inverters and loads on both sides: the same bisection puts the flip at d lagging ck by
+  2.8 ps.

@@ -2,12 +2,13 @@
 * Serves the locked row lsb (lsb.lsb_ps, 12..30 ps at every corner) and reports R3 (lsb_ps*Iref at
 * Iref 8, 10, 12.5 uA via --at iref_ua=...) and R7 (end stages against the interior stages).
 * Circuit: silvern_vernier + silvern_bias, Iref from the bench; start leads stop by skew_ps
-* (>= 330 ps, so every q reads 1). start/stop: 30 ps-edge pulses through 50 ohm and two kit
+* (600 ps: every q reads 1 at every corner, the slowest needing 15 x 33 ps). start/stop: 30 ps-edge pulses through 50 ohm and two kit
 * inverters, high 2 ns of every 4 ns as in the slice (conversion while clk is low).
-* Measured: conversion 3 (the first two settle the lines and latches; the bias starts at its
-* operating point and has no slow node driven by the conversions: vbn_l/vbp_l drift is printed).
+* Measured: conversion 3, launched at 9 ns (the first two settle the lines and latches; the bias
+* starts at its operating point and has no slow node driven by the conversions: vbn_l/vbp_l drift
+* is printed). The run ends at 16 ns, so the slowest corner's line (~16 x 275 ps) completes.
 .include $ROOT/cells/silvern_vernier.sp
-.param iref_ua=10 skew_ps=400
+.param iref_ua=10 skew_ps=600
 vdd VDD 0 {vdd}
 vddv VDDV 0 {vdd}                 $ separate supply of the array, for its power
 iref VDD iref {iref_ua*1u}
@@ -44,7 +45,7 @@ xl13 ql13 q13 VDD 0 sg13g2_buf_1
 xl14 ql14 q14 VDD 0 sg13g2_buf_1
 xl15 ql15 q15 VDD 0 sg13g2_buf_1
 .save v(VDD) v(start) v(stop) v(vbn_l) v(vbp_l) i(vddv) v(xv.s0) v(xv.f0) v(xv.s1) v(xv.f1) v(xv.s2) v(xv.f2) v(xv.s3) v(xv.f3) v(xv.s4) v(xv.f4) v(xv.s5) v(xv.f5) v(xv.s6) v(xv.f6) v(xv.s7) v(xv.f7) v(xv.s8) v(xv.f8) v(xv.s9) v(xv.f9) v(xv.s10) v(xv.f10) v(xv.s11) v(xv.f11) v(xv.s12) v(xv.f12) v(xv.s13) v(xv.f13) v(xv.s14) v(xv.f14) v(xv.s15) v(xv.f15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 10p 13n
+.tran 10p 16n
 .control
 set wall0 = `date +%s`
 run
@@ -53,13 +54,19 @@ let vh = v(vdd)[0]/2
 * edge times of conversion 3 (rise=3) on every tap
 let ts = vector(16)
 let tf = vector(16)
+* each tap's edge is the first rise after the previous tap's: the lines are pipelined, so at a
+* slow corner the last taps may still carry conversion 2 when stage 1 takes conversion 3
+let prevs = 8.9e-9
+let prevf = 8.9e-9
 let k = 0
 while k < 16
   set kk = $&k
-  meas tran tsx when v(xv.s$kk)=$&vh rise=1 td=8.9n
-  meas tran tfx when v(xv.f$kk)=$&vh rise=1 td=8.9n
+  meas tran tsx when v(xv.s$kk)=$&vh rise=1 td=$&prevs
+  meas tran tfx when v(xv.f$kk)=$&vh rise=1 td=$&prevf
   let ts[k] = tsx
   let tf[k] = tfx
+  let prevs = tsx
+  let prevf = tfx
   let k = k + 1
 end
 let t1 = vector(15)
@@ -88,12 +95,13 @@ let d1 = 100*max(abs(t1[0]-t1i), abs(t1[14]-t1i))/t1i
 let d2 = 100*max(abs(t2[0]-t2i), abs(t2[14]-t2i))/t2i
 echo "end_dev_t1_pct = $&d1"
 echo "end_dev_t2_pct = $&d2"
-* arbiter outputs just before conversion 4 (as 0/1 levels)
+* arbiter outputs 0.4 ns after their own conversion-3 decision (the fast tap's edge), as 0/1
 let k = 1
 let ones = 0
 while k < 16
   set kk = $&k
-  meas tran qx find v(q$kk) at=12.9n
+  let tq = tf[k] + 0.4e-9
+  meas tran qx find v(q$kk) at=$&tq
   let qb = qx gt vh
   echo "q$kk = $&qb"
   let ones = ones + qb
@@ -113,8 +121,8 @@ echo "vbn_l_v = $&vbn1"
 echo "vbp_l_v = $&vbp1"
 echo "vbn_l_drift_mv = $&dvbn"
 echo "vbp_l_drift_mv = $&dvbp"
-echo "conversions = 3"
-let spc = ($wall1 - $wall0)/3
+echo "conversions = 4"
+let spc = ($wall1 - $wall0)/4
 echo "sec_per_conversion = $&spc"
 .endc
 .end

@@ -79,3 +79,24 @@
   compares the two edges themselves, dp on M1 and cki on M2 (cki also clocks the tail), with
   equal inverters and loads on both sides: the same bisection puts the flip at d lagging ck by
   2.8 ps.
+
+## Benches
+
+- **The ramp ran its transient twice.** A `.meas` line in the netlist of a deck whose `.control`
+  block calls `run` makes batch ngspice run the analysis again after the block: the ramp took
+  twice its time, and the second run's encoder failed ("This VVP simulation has already run and
+  can not be reused"), voiding the figures. Fix: the ramp's measures sit in `.control`.
+
+## Arbiter with its real load (benches/arbiter.sp)
+
+- **The symmetric arbiter misses its offset and resolution budgets with line-tap inputs.** The
+  arbiter bench (stage-1 line pieces on d and ck, kit buffers on q and qb, bias at 10 uA;
+  flip point by bisection to 0.05 ps at the pins, q read after ck falls) gave, tt, schematic:
+  offset_ps = +10.0 (d must lead ck by 10 ps for q = 1) and resolve_ps = 370 ps at 1 ps from
+  the flip; with `--samples 30` the offset spread from -7.2 to +20.5 ps, mean 10.0 ps, sigma
+  6.2 ps, and resolve_ps from 350 to 392 ps. The plan's budgets are sigma <= 1 ps and 1 ps
+  resolved within 200 ps. The first cut (dp against dn) gave offset_ps = -126 ps, sigma 4.6 ps
+  over the same 30 samples, resolve_ps = 1060 ps, in the same bench. Cause: not found yet. The
+  slow resolution (a scratch run of the first cut: 1.9 ns at 0.1 ps, 0.25 ns at 100 ps from
+  the flip) suggests that the decision is made over a long evaluation window, while the edges
+  still move, rather than at the tail's turn-on. Fix: open.

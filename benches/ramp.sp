@@ -86,6 +86,6 @@ meas tran ivdd_avg avg i(vdd) from=$&tpow0 to=$&tpow1
 let power_mw = -ivdd_avg*vddc*1e3
 echo "power_mw = $&power_mw"
 wrdata ramp.txt v(vin_s) v(clk) v(code0) v(code1) v(code2) v(code3) v(xdut.qb1) v(xdut.qb2) v(xdut.qb3) v(xdut.qb4) v(xdut.qb5) v(xdut.qb6) v(xdut.qb7) v(xdut.qb8) v(xdut.qb9) v(xdut.qb10) v(xdut.qb11) v(xdut.qb12) v(xdut.qb13) v(xdut.qb14) v(xdut.qb15)
-rusage totaltime
+rusage all
 .endc
 .end

@@ -57,7 +57,7 @@ def read_table(path, columns):
 
 
 def analysis_seconds(log):
-    """ngspice's own 'Total analysis time (seconds) = N' from the run's log (rusage totaltime)."""
+    """ngspice's own 'Total analysis time (seconds) = N' from the run's log (the deck's `rusage all`)."""
     found = None
     with open(log, errors="replace") as stream:
         for line in stream:

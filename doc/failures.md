@@ -100,3 +100,20 @@
   slow resolution (a scratch run of the first cut: 1.9 ns at 0.1 ps, 0.25 ns at 100 ps from
   the flip) suggests that the decision is made over a long evaluation window, while the edges
   still move, rather than at the tail's turn-on. Fix: open.
+
+## Stage mismatch (row stage_sigma, 2.5 ps)
+
+- **One stage's t1 - t2 spreads 2.66 ps over 30 samples.** stage bench, `--samples 30`, tt,
+  schematic, with the stages as built (switches 1.5u/3u, starve fingers 0.2u/0.4u, all L = 0.13u):
+  sigma 2.66 ps against 2.5 ps; t1 alone 2.62 ps, t2 alone 2.55 ps. Recorded attempts:
+  1. as built: 2.66 ps.
+  2. every width of the stage x1.25 (switches 1.9u/3.8u, fingers 0.25u/0.5u), a scratch copy of
+     the project: 2.54 ps. Pelgrom scaling promised 2.38 ps; the fixed loads (arbiter input,
+     wires) and the neighbouring stages do not scale with it.
+  3. the stages as built with the line-bias diodes 16x (PMOS) and 4x (NMOS) larger, scratch
+     copy: 2.67 ps; vbn_l and vbp_l spread only 2.1 and 5.2 mV. The bias is common to both lines
+     and hardly enters t1 - t2: the local mismatch of the stage devices dominates.
+  Analysis: with the loads fixed, meeting 2.5 ps needs roughly x1.4 area on every stage and a
+  matching rise in line power; the lines already take ~705 uW of the ramp's 0.973 mW at tt
+  (power_tt 1.0 mW). The row stays unmet in signoff/pending until the lines are redesigned.
+  Cause and fix: open.

@@ -114,6 +114,6 @@
      copy: 2.67 ps; vbn_l and vbp_l spread only 2.1 and 5.2 mV. The bias is common to both lines
      and hardly enters t1 - t2: the local mismatch of the stage devices dominates.
   Analysis: with the loads fixed, meeting 2.5 ps needs roughly x1.4 area on every stage and a
-  matching rise in line power; the lines already take ~705 uW of the ramp's 0.973 mW at tt
-  (power_tt 1.0 mW). The row stays unmet in signoff/pending until the lines are redesigned.
+  matching rise in line power: the array alone draws ~705 uW in the lsb bench at tt, and the
+  whole slice 0.973 mW in the ramp at tt, against power_tt's 1.0 mW. The row stays unmet in signoff/pending until the lines are redesigned.
   Cause and fix: open.

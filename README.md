@@ -69,12 +69,12 @@ corners; dnl at tt (`--corner tt`). Bold: a figure of a binding row (met at tt; 
 ss_cold is a miss). The ramp at the slow corners loses codes because the span falls below 14
 LSB there; its timing holds (positive capture and hold margins).
 
-Mismatch rows (30 fixed-seed samples, tt, schematic):
+Mismatch rows (30 fixed-seed samples, tt, schematic; from the CI run of `signoff run`):
 
 | figure (bench) | limit (sigma) | sigma of 30 samples |
 |---|---|---|
 | VTC offset, mV (offset) | 10 | 9.23, met |
-| one stage's t1 - t2, ps (stage) | 2.5 | 2.66, missed |
+| one stage's t1 - t2, ps (stage) | 2.5 | 3.20, missed (2.66 before the arbiter's redesign) |
 | arbiter flip skew, ps (arbiter; the project's own row) | 1.0 | 6.19, missed (mean +10.0) |
 
 Delay-line jitter (stretch row, jitter bench, an estimate from .noise): 77.4 ps over 1 MHz to

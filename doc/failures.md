@@ -117,3 +117,10 @@
   matching rise in line power: the array alone draws ~705 uW in the lsb bench at tt, and the
   whole slice 0.973 mW in the ramp at tt, against power_tt's 1.0 mW. The row stays unmet in signoff/pending until the lines are redesigned.
   Cause and fix: open.
+- **The stage spread read 3.20 ps after the arbiter's redesign.** The same stage bench in the CI
+  run of `signoff run` (30 samples, tt, schematic), after the symmetric arbiter replaced the
+  first one on every tap, gave 3.20 ps against the 2.66 ps above. A scratch copy with the new
+  arbiter's second inverters halved (less load behind the tap's inverter) gave 3.21 ps, so that
+  load is not the cause. Not yet shown: whether the new arbiter's devices change the tap edges,
+  or only which draws of the fixed seeds fall on the stage devices; a sigma from 30 samples
+  carries a standard error of about 13%. Open, with the row.

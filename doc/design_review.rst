@@ -18,8 +18,10 @@ spread with every locked row still met.
 What covers it now: the ``arbiter`` bench sweeps one arbiter's d-to-ck skew with its real loads
 and prints the skew at which its decision flips (``offset_ps``); the project's own row
 ``arbiter_offset_sigma`` (signoff/silvern.toml) holds its sigma over 30 fixed-seed mismatch runs
-to 1 ps. The rule for the model, not built yet, stands in its description in the pending list:
-each of the model's fifteen arbiters takes its own offset draw, with the sigma of that row.
+to 1 ps. The case held: the first cut gives a sigma of 6.19 ps (mean +10.0 ps; arbiter bench,
+30 samples, tt, schematic, in the CI run), so the row fails and stands in the pending list. The
+rule for the model, not built yet, stands in its description in the pending list: each of the
+model's fifteen arbiters takes its own offset draw, with the sigma of that row.
 
 Passive corners were paired only one way
 ----------------------------------------

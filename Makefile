@@ -1,5 +1,7 @@
 # silvern: what a user asks for.
 #   make sim    the main job: the whole slice converts the 32-step ramp at tt, printing its codes
+#   make crossings  the span at the eight crossings of benches/crossings.toml, and vtc, lsb and ramp
+#               at the two crossings of review item R11: run once outside CI (doc/crossings.md)
 #   make test   builds the encoder for d_cosim, checks the co-simulation set-up, runs the
 #               measurement tests and `signoff run` on every configuration in signoff/, and
 #               prints signoff/pending (what is not met or not built yet)
@@ -14,7 +16,7 @@ ENCODER_SV := rtl/silvern_encoder.sv
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cosim-check sim pytest signoff test
+.PHONY: all cosim cosim-check sim crossings pytest signoff test
 
 all: test
 
@@ -44,6 +46,12 @@ cosim-check: cosim
 # The main job: the ramp through the whole slice at the typical corner (schematic).
 sim: cosim
 	$(SIGNOFF) sim signoff/silvern.toml ramp --corner tt
+
+# Crossings of the specification's ranges that no locked corner holds; outside CI (long).
+CROSSINGS := x_ss_lv_bcs,x_ss_hv_wcs,x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs
+crossings: cosim
+	$(SIGNOFF) sim benches/crossings.toml span --corner $(CROSSINGS) --out build/crossings/span
+	$(SIGNOFF) sim benches/crossings.toml vtc lsb ramp --corner x_ss_hv_wcs,x_ff_lv_bcs --out build/crossings/r11
 
 pytest:
 	$(PYTHON) -m pytest -q tests

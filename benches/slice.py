@@ -1,0 +1,245 @@
+"""ramp and swing — the whole slice converting, on transistors, with the encoder in Icarus.
+
+    python3 benches/slice.py ramp     rows codes_tt, codes_all, monotonic, power_tt; the project's
+                                      capture_margin and hold_margin rows
+    python3 benches/slice.py swing    the project's wrong_codes row
+
+Command benches (signoff runs them once a corner, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
+Each splits its conversions into segments of its own, run side by side as single-thread ngspice
+runs (review item R22: one serial ramp of the slice takes ~20 min at a fast corner). Few
+segments keep the CPU time down (each pays its own settling and flush), and CI runs every
+corner's benches side by side anyway. Check at tt on the first cut (scratch runs): 4 segments
+after 10 ns of hold at reltol 1e-4 and 2 segments after 4 ns at reltol 1e-3 gave the same codes,
+code-1 and code-15 inputs and power; their capture margins 188 and 205 ps (each run measures its
+own latch-and-buffer delay). Every
+segment is the same circuit: silvern_core (cells/silvern.sp: clock buffer, bias, VTC, Vernier
+array, a kit buffer on each q, the encoder as d_cosim in Icarus) with its five block supplies
+each on a 0 V meter; vin and vref through 50 ohm; the clock through 50 ohm with 30 ps edges;
+Iref 10 uA from the bench (drawn from VDD, so it counts in the supply power); each code pin
+loaded with 5 fF. A segment holds the clock high (sampling) for HOLD_NS while the operating
+point settles, then converts SETTLE conversions at the level that comes before its first
+level in the whole sequence (so each conversion has the predecessor that a serial run gives
+it), then its own levels, then FLUSH conversions at its last level for the encoder's latency.
+
+Figures (model/conversions.py does the measuring):
+  ramp: 32 steps from 0.6 to 1.0 V in 2 segments of 16. codes, reversals, vin_code1_v,
+        vin_code15_v; capture_margin_ps and hold_margin_ps, the least over the 32 steps, from
+        every arbiter's decision (its sense-node fall) at every conversion; decide_first_ps,
+        decide_last_ps (a conversion's first and last decision at the encoder's pins, after its
+        clk fall: the window that the encoder's constraints take); power_mw (VDD, averaged over
+        the steps) and its breakdown by block, p_*_uw.
+  swing: full scale and zero alternating, then mid-scale steps down and up, every level twice
+        (12 conversions in 1 segment): wrong_codes, the conversions whose code differs from the
+        code of the same input converted right after it; the margins as above.
+  both: runs, conversions (simulated, settling included), sec_per_conversion (ngspice's own
+        analysis time over a run's conversions, mean over the runs).
+A failed run, a garbled table, a decision missing, or a code that cannot be read exits
+non-zero with the reason on stderr, and prints no figure made from it.
+"""
+
+import re
+import signal
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from model import conversions as cv  # noqa: E402
+from model import measure  # noqa: E402
+import runs  # noqa: E402
+
+TPER_NS = 4.0        # 250 MS/s
+HOLD_NS = 4.0        # clock held high (sampling) from t = 0: the operating point settles
+RESET_NS = 5.0       # rst_n released (the encoder's asynchronous reset)
+SETTLE = 2           # conversions before a segment's first measured one
+FLUSH = 3            # conversions after its last: captured, registered, read
+LATENCY = 2          # capture edges from a conversion's own capture to its code's read
+BLOCKS = ("clkbuf", "bias", "vtc", "vernier", "qbuf")
+METERS = dict(zip(BLOCKS, ("vdd_clk", "vdd_bias", "vdd_vtc", "vdd_tdc", "vdd_q")))
+N_ARB = 15
+
+RAMP = [0.6 + 0.4 * i / 31 for i in range(32)]
+SWING = [1.0, 1.0, 0.6, 0.6, 0.8, 0.8, 0.71, 0.71, 0.89, 0.89, 0.8, 0.8]
+PLAN = {"ramp": (RAMP, 2, 0.6), "swing": (SWING, 1, 0.6)}
+
+
+def segments(levels, count, first_before):
+    """[(settle level, levels)] for each of `count` equal segments of the sequence."""
+    size = len(levels) // count
+    if size * count != len(levels):
+        raise runs.BenchError(f"{len(levels)} levels do not split into {count} equal segments")
+    return [(levels[j * size - 1] if j else first_before, levels[j * size:(j + 1) * size]) for j in range(count)]
+
+
+def pwl_input(levels):
+    """vin for conversions 0..n-1: level n applied 0.5 ns into conversion n-1 (30 ps edge), held
+    through the sample phase that ends at its own clk fall."""
+    points = [f"0 {levels[0]}"]
+    for n in range(1, len(levels)):
+        at = HOLD_NS + (n - 1) * TPER_NS + 0.5
+        points += [f"{at:.3f}n {levels[n - 1]}", f"{at + 0.03:.3f}n {levels[n]}"]
+    return "pwl(" + "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4)) + ")"
+
+
+def nodesets():
+    """Operating-point help: lines idle low and latches reset (a bistable latch and the stacked
+    line nodes otherwise stall the search)."""
+    taps = [f"v(xdut.xtdc.{line}{k})=0" for k in range(17) for line in "sf"]
+    qs = [f"v(xdut.q{k})=0 v(xdut.xtdc.qb{k})={{vdd}}" for k in range(1, N_ARB + 1)]
+    lines = [".nodeset v(xdut.start)=0 v(xdut.stop)=0 " + " ".join(taps), ".nodeset " + " ".join(qs)]
+    if re.search(r"(?m)^\S+\s+mid\s", (ROOT / "cells" / "silvern_dstage.sp").read_text()):
+        lines.append(".nodeset " + " ".join(f"v(xdut.xtdc.x{line}{k}.mid)={{vdd}}" for k in range(17) for line in "sf"))
+    return "\n".join(lines)
+
+
+def deck(kind, j, settle, levels, env):
+    conv = [settle] * SETTLE + list(levels) + [levels[-1]] * FLUSH
+    tstop = HOLD_NS + (len(conv) - 1) * TPER_NS + 0.05
+    p0, p1 = HOLD_NS + SETTLE * TPER_NS, HOLD_NS + (SETTLE + len(levels)) * TPER_NS
+    sense = [f"xdut.xtdc.xa{k}" for k in range(1, N_ARB + 1)]
+    lets = "\n".join(f"let s{k} = (v({a}.on) + v({a}.op) - abs(v({a}.on) - v({a}.op)))/2"
+                     for k, a in enumerate(sense, 1))
+    meters = "\n".join(f"v{b} VDD {METERS[b]} 0" for b in BLOCKS)
+    meas = "\n".join(f"meas tran i_{b} avg i(v{b}) from={p0}n to={p1}n\nlet p_{b}_uw = i_{b}*vddc*1e6\n"
+                     f"echo \"p_{b}_uw = $&p_{b}_uw\"" for b in BLOCKS)
+    table = " ".join(["v(vin_s) v(clk)", *(f"v(code{b})" for b in range(4)),
+                      *(f"v(xdut.qb{k})" for k in range(1, N_ARB + 1)), *(f"s{k}" for k in range(1, N_ARB + 1))])
+    return f"""* silvern {kind} segment {j}: the whole slice, {len(conv)} conversions, levels (V) {' '.join(f'{v:.4f}' for v in conv)}
+.include {env['header']}
+* slice runs only: reltol 1e-3 (the header's 1e-4 stays for the block benches); scratch runs of the
+* lsb deck at tt gave an LSB 0.08 ps (0.5%) apart and 1.5x faster
+.options reltol=1e-3
+.include {env['netlist']}
+.include {env['kit']}
+{runs.inline(ROOT / 'cells' / 'silvern.sp')}
+vdd VDD 0 {{vdd}}
+* each block's supply on its own 0 V meter (the bench's top; the slice's own top ties them)
+{meters}
+* bench sources: the same at every corner
+iref VDD iref 10u
+vref vref_s 0 0.6
+rvref vref_s vref 50
+vclk clk_s 0 pulse({{vdd}} 0 {HOLD_NS}n 30p 30p {TPER_NS / 2 - 0.03}n {TPER_NS}n)
+rclk clk_s clk 50
+vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.03}n {{vdd}})
+vin vin_s 0 {pwl_input(conv)}
+rvin vin_s vin 50
+xdut vin vref iref clk rst_n code0 code1 code2 code3 {' '.join(METERS[b] for b in BLOCKS)} 0 silvern_core
+* the code pins drive the product's next stage: a small load each
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+{nodesets()}
+.csparam vddc={{vdd}}
+.save v(vin_s) v(clk) i(vdd) {' '.join(f'i(v{b})' for b in BLOCKS)} {' '.join(f'v(code{b})' for b in range(4))}
++ {' '.join(f'v(xdut.qb{k})' for k in range(1, N_ARB + 1))}
++ {' '.join(f'v({a}.on) v({a}.op)' for a in sense)}
+.tran 5p {tstop:.3f}n
+.control
+set wr_singlescale
+run
+meas tran i_vdd avg i(vdd) from={p0}n to={p1}n
+let power_mw = -i_vdd*vddc*1e3
+echo "power_mw = $&power_mw"
+{meas}
+{lets}
+wrdata table.txt {table}
+rusage all
+.endc
+.end
+"""
+
+
+def analyse(table, levels, vdd):
+    """(codes, levels at the samples, setup, hold, first and last decision after the sample,
+    wrong codes, pairs) of one segment's measured conversions."""
+    t, cols = cv.read_table(table, 2 + 4 + 2 * N_ARB)
+    vin, clk, bits, q, sense = cols[:, 0], cols[:, 1], cols[:, 2:6], cols[:, 6:21], cols[:, 21:36]
+    n_conv = SETTLE + len(levels) + FLUSH
+    samples = cv.sample_instants(t, clk, vdd, (HOLD_NS - 1) * 1e-9)
+    if len(samples) < n_conv:
+        raise ValueError(f"{table}: {len(samples)} clk falls, {n_conv} conversions expected")
+    edges = cv.capture_edge_times(t, clk, vdd, "fall")
+    measured = slice(SETTLE, SETTLE + len(levels))
+    codes = cv.read_codes(t, bits, vdd, samples[measured], edges, LATENCY)
+    got = cv.input_levels(t, vin, samples[measured])
+    if np.max(np.abs(got - np.asarray(levels))) > 1e-3:
+        raise ValueError(f"{table}: the input at the sample instants is not the asked sequence")
+    dec = cv.decisions(t, sense, vdd, samples[0] - 1e-12, SETTLE + len(levels) + 1)
+    d_out = cv.output_delays(t, q, vdd, dec)
+    setup, hold = cv.margins(dec, d_out, samples, edges)
+    rel = dec[measured] - samples[measured][:, None]
+    first = rel.min() + d_out[0]
+    last = rel.max() + d_out[1]
+    return codes, got, setup[measured], hold[measured], first, last
+
+
+def main(argv):
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit("slice: stopped (SIGTERM)"))
+    if len(argv) != 1 or argv[0] not in PLAN:
+        print(f"usage: python3 benches/slice.py {{{'|'.join(PLAN)}}}", file=sys.stderr)
+        return 2
+    kind = argv[0]
+    levels, count, before = PLAN[kind]
+    try:
+        env = runs.environment()
+        encoder = re.search(r'sim_args=\["\$ROOT/([^"]+)"\]', (ROOT / "cells" / "silvern.sp").read_text())
+        if not encoder or not (ROOT / encoder[1]).is_file():
+            raise runs.BenchError("the encoder's d_cosim build named in cells/silvern.sp is missing: run `make cosim` first")
+        parts = segments(levels, count, before)
+        decks = {f"seg{j}": deck(kind, j, settle, part, env) for j, (settle, part) in enumerate(parts)}
+        done = runs.run_all(decks, env["dir"], env["temp"], clean=("table.txt",))
+        codes, vins, setup, hold, first, last, seconds, power = [], [], [], [], [], [], [], []
+        for (name, (folder, log, _)), (settle, part) in zip(done.items(), parts):
+            c, v, s, h, f, la = analyse(folder / "table.txt", part, env["vdd"])
+            codes += list(c)
+            vins += list(v)
+            setup += list(s)
+            hold += list(h)
+            first.append(f)
+            last.append(la)
+            printed = runs.values(log)
+            power.append({key: printed[key] for key in ["power_mw", *(f"p_{b}_uw" for b in BLOCKS)]
+                          if key in printed})
+            if len(power[-1]) != 1 + len(BLOCKS):
+                raise runs.BenchError(f"{name}: the power measures did not all print; see {folder / 'run.log'}")
+            simulated = SETTLE + len(part) + FLUSH + HOLD_NS / TPER_NS
+            seconds.append(cv.analysis_seconds(log) / simulated)
+        codes = np.array(codes)
+        print(f"{kind} codes by conversion: " + " ".join(map(str, codes)))
+        if kind == "ramp":
+            print(f"codes = {measure.count_codes(codes)}")
+            print(f"reversals = {measure.reversals(codes)}")
+            for k, name in ((1, "vin_code1_v"), (15, "vin_code15_v")):
+                try:
+                    print(f"{name} = {measure.first_input_for_code(np.array(vins), codes, k):.4f}")
+                except ValueError:
+                    print(f"{name} = failed")
+        else:
+            wrong, pairs = cv.wrong_codes(vins, codes)
+            print(f"swing pairs compared = {pairs}; wrong at conversions: {wrong or 'none'}")
+            print(f"wrong_codes = {len(wrong)}")
+        print(f"capture_margin_ps = {min(setup) * 1e12:.1f}")
+        print(f"hold_margin_ps = {min(hold) * 1e12:.1f}")
+        print(f"decide_first_ps = {min(first) * 1e12:.1f}")
+        print(f"decide_last_ps = {max(last) * 1e12:.1f}")
+        for key in power[0]:
+            mean = np.mean([p[key] for p in power])
+            print(f"{key} = {mean:.4g}")
+        blocks = sum(np.mean([p[f'p_{b}_uw'] for p in power]) for b in BLOCKS)
+        print(f"p_iref_uw = {np.mean([p['power_mw'] for p in power]) * 1e3 - blocks:.4g}")
+        print(f"runs = {len(done)}")
+        print(f"conversions = {sum(SETTLE + len(part) + FLUSH for _, part in parts)}")
+        print(f"sec_per_conversion = {np.mean(seconds):.3g}")
+    except (runs.BenchError, ValueError) as error:
+        print(f"{kind}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

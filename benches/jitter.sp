@@ -6,7 +6,12 @@ silvern jitter bench: delay-line jitter, an ESTIMATE from .noise at a static swi
 *      at VDD/2 (a coarse 1 mV sweep, then a 10 uV sweep around the crossing);
 *   2. a short transient of the same stage (driven by a real stage edge) gives the output slew
 *      SR at VDD/2 (40 %-60 % of VDD) and the stage delay t_stage;
-*   3. .noise to the static output, 1 MHz to 100 GHz; onoise_total is the rms output noise vn;
+*   3. .noise to the static output over the band of review item R20: from 1/(4 us), the length
+*      of the SNDR record (slower noise is a fixed offset within a record), up to the node's
+*      noise bandwidth NBW = (pi/2) f_u, f_u from an .ac of the same static point: the frequency
+*      where the gain from the stage's input to its output falls to 1 (0 dB). The static point's
+*      own -3 dB frequency (~2 MHz at tt, under ~78 dB of gain) is no edge's bandwidth; above
+*      f_u the node no longer amplifies what reaches it. onoise_total is the rms output noise vn;
 *   4. sigma_stage = vn / SR, the rms timing noise of one edge through one stage;
 *   5. the 15 stages of each line, all uncorrelated: jitter_ps = sqrt(15 (sigma_slow^2 + sigma_fast^2)).
 * Each stage under test carries its real load, as in the array (cells/silvern_vernier.sp): the
@@ -15,7 +20,7 @@ silvern jitter bench: delay-line jitter, an ESTIMATE from .noise at a static swi
 * The static point holds both inverters of the stage in their high-gain region for all time, so
 * the noise below the edge's own bandwidth is counted with the full DC gain: the estimate errs
 * high. Printed beside it, not a row: jitter_edge_band_ps, the same steps with the noise taken
-* from 1/(2 pi t_stage) to 100 GHz only. Bias noise is common to all stages, yet counted here
+* from 1/(2 pi t_stage) to the noise bandwidth only. Bias noise is common to all stages, yet counted here
 * as uncorrelated.
 * The sparse solver is ngspice's default here; KLU is not selected (it breaks .noise).
 * Figures: sigma_stage_slow_ps, sigma_stage_fast_ps, jitter_ps; with trip_*_v, out_*_v (the
@@ -158,23 +163,46 @@ else
   set tds = "$&tds"
   set tdf = "$&tdf"
 end
-* --- 3. .noise at each output, rms over 1 MHz to 100 GHz (the row's figure) ---------------------
-* and, beside it, over the edge's own band, from 1/(2 pi t_stage) up: below that the static point
-* lends the noise the stage's full DC gain, which a moving edge never sees for that long
+* --- 3. .noise at each output over the band of R20: 1/(4 us) to the node's noise bandwidth ------
+* the node's bandwidth from an .ac of the same static point: NBW = (pi/2) f_u, f_u at 0 dB of gain
+ac dec 20 100k 1t
+let f3s = -1
+let f3f = -1
+meas ac f3s when vdb(ons)=0 fall=1
+meas ac f3f when vdb(onf)=0 fall=1
+if f3s <= 0 or f3f <= 0
+  set bad = 1
+  echo "no 0 dB frequency found at the static point"
+  let f3s = 1e9
+  let f3f = 1e9
+end
+let nbws = pi / 2 * f3s
+let nbwf = pi / 2 * f3f
+set nbws = "$&nbws"
+set nbwf = "$&nbwf"
+set flo = 250k
+* beside it, over the edge's own band, from 1/(2 pi t_stage) up to the same NBW: below that the
+* static point lends the noise the stage's full DC gain, which a moving edge never sees for long
 let fls = 1 / (2 * pi * $tds)
 let flf = 1 / (2 * pi * $tdf)
+if fls >= nbws or flf >= nbwf
+  set bad = 1
+  echo "the edge band lies above the node's noise bandwidth"
+  let fls = nbws / 10
+  let flf = nbwf / 10
+end
 set fls = "$&fls"
 set flf = "$&flf"
-noise v(ons) vins dec 20 1meg 100g
+noise v(ons) vins dec 20 $flo $nbws
 let vn = onoise_total
 set vns = "$&vn"
-noise v(onf) vinf dec 20 1meg 100g
+noise v(onf) vinf dec 20 $flo $nbwf
 let vn = onoise_total
 set vnf = "$&vn"
-noise v(ons) vins dec 20 $fls 100g
+noise v(ons) vins dec 20 $fls $nbws
 let vn = onoise_total
 set vnes = "$&vn"
-noise v(onf) vinf dec 20 $flf 100g
+noise v(onf) vinf dec 20 $flf $nbwf
 let vn = onoise_total
 set vnef = "$&vn"
 * --- 4, 5. timing noise of one stage, and over both lines -------------------------------------
@@ -216,7 +244,12 @@ if $bad = 0
   echo "sigma_stage_slow_ps = $&ss"
   echo "sigma_stage_fast_ps = $&sf"
   echo "jitter_ps = $&jit"
-  echo "jitter_ps above is an estimate from .noise, 1 MHz to 100 GHz: sqrt(15 (sigma_slow^2 + sigma_fast^2)), stages uncorrelated"
+  echo "jitter_ps above is an estimate from .noise, 250 kHz (1/(4 us), the SNDR record) to each node's noise bandwidth: sqrt(15 (sigma_slow^2 + sigma_fast^2)), stages uncorrelated"
+  let x = $nbws * 1e-9
+  echo "band_high_slow_ghz = $&x"
+  let x = $nbwf * 1e-9
+  echo "band_high_fast_ghz = $&x"
+  echo "band_low_khz = 250"
   let x = $fls * 1e-9
   echo "edge_band_slow_ghz = $&x"
   let x = $flf * 1e-9
@@ -226,7 +259,7 @@ if $bad = 0
   let x = 1e3 * vnef
   echo "vn_edge_band_fast_mv = $&x"
   echo "jitter_edge_band_ps = $&jite"
-  echo "jitter_edge_band_ps above is the same estimate with the noise taken from 1/(2 pi t_stage) up"
+  echo "jitter_edge_band_ps above is the same estimate with the noise taken from 1/(2 pi t_stage) to the noise bandwidth"
 else
   echo "sigma_stage_slow_ps = failed"
   echo "sigma_stage_fast_ps = failed"

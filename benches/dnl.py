@@ -25,20 +25,20 @@ row.
 """
 
 import os
-import re
 import signal
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
+import runs  # noqa: E402
+from runs import BenchError  # noqa: E402
 
-SKEW_FIRST_PS, SKEW_LAST_PS, SKEW_STEP_PS = -20, 300, 2   # the plan's range: codes 1..15 at ~18..275 ps
+SKEW_FIRST_PS, SKEW_LAST_PS, SKEW_STEP_PS = -20, 352, 2   # past T_15 at the largest LSB: 16 x 22 ps (R24)
 RUNS = 4                  # interleaved runs, one ngspice thread each, side by side
 SETTLE = 2                # conversions before the first recorded one
 PERIOD_PS = 4000          # one conversion
@@ -47,10 +47,6 @@ EDGE_PS, HIGH_PS = 30, 1970   # 30 ps edges, high 2 ns, as in the slice's conver
 READ_BEFORE_PS = 100      # q read this long before the next conversion's source edges
 SKEW_TOLERANCE_PS = 10    # both drivers are alike: a larger gap is a wrong edge, not a skew
 IREF_UA = 10
-
-
-class BenchError(Exception):
-    pass
 
 
 def sweep_points():
@@ -81,6 +77,9 @@ def deck(skews, header, netlist, kit):
     taps = [f"xv.{line}{k}" for k in range(17) for line in "sf"]
     return f"""* dnl run: silvern_vernier + silvern_bias, {n} conversions of 4 ns, skews (ps) {' '.join(map(str, skews))}
 .include {header}
+* reltol 1e-3 in the sweep's runs (the header's 1e-4 stays for the block benches): scratch runs of
+* the lsb deck at tt gave an LSB 0.08 ps (0.5%) apart and 1.5x faster
+.options reltol=1e-3
 .include {netlist}
 .include {kit}
 .include {ROOT / 'cells' / 'silvern_vernier.sp'}
@@ -137,23 +136,8 @@ end
 """
 
 
-LOG_FAULT = re.compile(r"^\s*(error|fatal)\b|failed|simulation\(s\) aborted|timestep too small|no such vector|"
-                       r"undefined parameter|unable to open|too (few|many) parameters|can't evaluate|"
-                       r"is not a valid .* line", re.I | re.M)
-
-
-def check_run(folder, proc, skews, temp):
+def check_run(folder, text, skews):
     """The run's (skew, ones) records, after every check that the run did what was asked."""
-    log = folder / "run.log"
-    if proc.returncode != 0:
-        raise BenchError(f"{folder.name}: ngspice exit code {proc.returncode}; see {log}")
-    text = log.read_text(errors="replace")
-    if fault := LOG_FAULT.search(text):
-        line = text[text.rfind("\n", 0, fault.start()) + 1:].split("\n", 1)[0].strip()
-        raise BenchError(f"{folder.name}: ngspice log says {line!r}; see {log}")
-    ran = re.findall(r"Doing analysis at TEMP = (\S+)", text)
-    if not ran or abs(float(ran[-1]) - temp) > 0.01:
-        raise BenchError(f"{folder.name}: no transient at {temp:g} C in {log}")
     x, ones = measure.read_sweep(folder / "sweep.txt")   # ValueError on a missing or garbled file
     if x.size != len(skews):
         raise BenchError(f"{folder.name}: {x.size} records for {len(skews)} skews in {folder / 'sweep.txt'}")
@@ -166,40 +150,12 @@ def check_run(folder, proc, skews, temp):
 
 def simulate(points):
     """Run the interleaved parts side by side; return [(skews, ones)] and the mean seconds a conversion."""
-    try:
-        where = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: this bench runs under signoff") from None
+    env = runs.environment()
     parts = [list(points[j::RUNS]) for j in range(min(RUNS, len(points)))]
-    runs = []
-    try:
-        for j, skews in enumerate(parts):
-            folder = where / f"run{j}"
-            folder.mkdir(parents=True, exist_ok=True)
-            for old in ("sweep.txt", "run.log"):
-                (folder / old).unlink(missing_ok=True)
-            (folder / "run.sp").write_text(deck(skews, header, netlist, kit))
-            with open(folder / "run.log", "w") as log:
-                proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                        stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-            runs.append([folder, proc, time.monotonic(), None])
-        while any(run[3] is None for run in runs):
-            time.sleep(0.5)
-            for run in runs:
-                if run[3] is None and run[1].poll() is not None:
-                    run[3] = time.monotonic()
-                    if run[1].returncode != 0:
-                        raise BenchError(f"{run[0].name}: ngspice exit code {run[1].returncode}; see {run[0] / 'run.log'}")
-    finally:
-        for run in runs:
-            if run[1].poll() is None:
-                run[1].kill()
-                run[1].wait()
-    results = [check_run(folder, proc, skews, temp) for (folder, proc, _, _), skews in zip(runs, parts)]
-    seconds = np.mean([(end - begin) / (SETTLE + len(skews)) for (_, _, begin, end), skews in zip(runs, parts)])
+    decks = {f"run{j}": deck(skews, env["header"], env["netlist"], env["kit"]) for j, skews in enumerate(parts)}
+    done = runs.run_all(decks, env["dir"], env["temp"], clean=("sweep.txt",))
+    results = [check_run(folder, text, skews) for (folder, text, _), skews in zip(done.values(), parts)]
+    seconds = np.mean([wall / (SETTLE + len(skews)) for (_, _, wall), skews in zip(done.values(), parts)])
     return results, sum(SETTLE + len(skews) for skews in parts), seconds
 
 

@@ -124,3 +124,45 @@
   load is not the cause. Not yet shown: whether the new arbiter's devices change the tap edges,
   or only which draws of the fixed seeds fall on the stage devices; a sigma from 30 samples
   carries a standard error of about 13%. Open, with the row.
+
+## Revision 2: current-defined lines, first attempt (scratch clone, not merged)
+
+Runs of a helper's clone at the revision-2 targets, schematic, `signoff sim signoff/silvern.toml
+lsb|stage` at the corners named. None of this design landed; it is kept here because each
+failure shaped the second attempt.
+
+- **Per-line bias from one-finger diode replicas: sigma(t1 - t2) = 96 ps.** Slow and fast lines
+  biased from separate mirror outputs, each a one-finger (0.02 um2) diode replica of a 16-finger
+  starve device: over 30 samples at tt t1 - t2 spread from -220 to +189 ps. Cause: a line's bias
+  error (eps ~10-20 % from ~28 mV of diode Vt spread) multiplies the whole stage delay (~330 ps),
+  not only the 18 ps LSB. Fix taken: one current for both lines from one large diode, the LSB
+  from a capacitance difference (the architecture's alternative), so a bias error scales only
+  the LSB.
+- **Saturated starving at the bias budget made 340 ps stages.** With the starve devices
+  saturated at ~42 uA/um, t1 = 342 ps and t2 = 324 ps at tt (446 ps at ss_cold), 3x the hand
+  sum: the starve current during the edge was ~68 uA, not the 100 uA mirror value, and ~80 ps an
+  inverter went to emptying the inner node (resting at vbn - Vt) under a slow input ramp. Fix
+  taken: a stage sized for speed first (t2 <= 170 ps at ss_cold), see the second attempt.
+- **Small reset-edge devices stuck the lines high.** Reset starve devices of 0.3u (and reset
+  switches of 0.5u) left the reset edge ~560 ps a stage against 275 ps measured: the next
+  conversion caught it at tap 5 and vbn_s drifted 100 mV. Fix: reset devices equal to the
+  measured edge's.
+- **Long-L starve devices were slow.** L = 0.5u (or 0.25u) starve devices gave ~1 ns (530 ps)
+  stages: the reset starve device sits in triode with its inner node following the output and
+  loads it. Fix: minimum L.
+
+## VTC, revision 2 first pass (scratch clone)
+
+Runs of a helper's clone, schematic, `signoff sim signoff/silvern.toml vtc|offset`:
+- A cascoded detector was slow (its drain had to charge ~0.3 V first); a common-gate detector
+  pushed its drain charge back into the sampled node (~650 ps); a PMOS-pair comparator gave
+  ~200 ps: all dropped for a common-source detector with a switched current-source load.
+- A regeneration PMOS fed from VDD held the detector's drain high through sampling, so start
+  stuck high: fed from the switched rail instead.
+- A CMOS TG of 1.5u/1.5u: the NMOS on smp injected before the end of sampling (-14 mV at tt)
+  and at ss_cold the node settled 65 mV low. A bootstrapped NMOS has gate-to-bulk vin + VDD (up to
+  2.3 V) and can never meet stress_v (R16). Replaced by a PMOS switch with a helper and a dummy;
+  a dummy NMOS on smp_b had the wrong polarity (+60 mV).
+- Sink units of 2u/2u gave 13.7 mV offset and 5.6 mV kick; a 4u cascode left the sinks near
+  triode (its Vt reached the sink current); a 4u clamp cut the kick to 1.8 mV but raised the
+  offset to 11.3 mV.

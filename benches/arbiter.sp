@@ -20,12 +20,17 @@ silvern arbiter bench: arbiter offset (row arbiter_offset_sigma, 30 fixed-seed s
 *   resolve_ps   t(q rises to VDD/2) - t(ck at VDD/2) with the pin skew 1 ps on the q = 1 side
 *   resolve_skew_ps  that run's pin skew minus offset_ps (about 1)
 *   line_skew_ps skew_ps minus the pin skew: the two-stage t1 - t2 difference ahead of the taps
+*   arb_power_hold_uw  the arbiter's own supply (vdda) over conversion 2 of the -250 ps bracket
+*                run, as energy x 250 MHz: both conversions read q = 0, the latch does not move
+*   arb_power_flip_uw  the same over conversion 2 of the resolution run, where q moves 0 -> 1
+*                (the latch and its two kit-buffer inputs switch once)
 * A failed measure or a bracket that does not hold (no decision, or |offset| > 250 ps) prints
 * the figure as failed.
 .csparam vdd0={vdd}
 .param iref_ua=10 skew_ps=0 skew0_ps=-400
 
 vdd VDD 0 {vdd}
+vdda VDDA 0 {vdd}                                  $ the arbiter's own supply: its power alone
 iref VDD iref {iref_ua*1u}
 xb iref vbn_vtc vbp_det vbn_l vbp_l VDD 0 silvern_bias
 * start / stop sources: 30 ps edges, 50 ohm, two kit inverters each (real drivers, as benches/lsb.sp)
@@ -52,7 +57,7 @@ xf2 ck f2 vbn_l vbp_l VDD 0 silvern_dstage nst=6   $ next stage of the line: par
 cck ck 0 1f                                        $ wire estimate: tap to arbiter, as in the array
 cf2 f2 0 1f                                        $ wire estimate on the next tap
 * the arbiter under test and its loads
-xa d ck q qb VDD 0 silvern_arbiter
+xa d ck q qb VDDA 0 silvern_arbiter
 xlq ql q VDD 0 sg13g2_buf_1                        $ q drives one kit cell input, as at the top
 xlqb qbl qb VDD 0 sg13g2_buf_1                     $ qb loaded alike, so the latch is symmetric
 * operating-point help: lines idle low, latch holding q = 0
@@ -60,7 +65,7 @@ xlqb qbl qb VDD 0 sg13g2_buf_1                     $ qb loaded alike, so the lat
 .nodeset v(xs0.mid)={vdd} v(xs1.mid)={vdd} v(xs2.mid)={vdd} v(xf0.mid)={vdd} v(xf1.mid)={vdd} v(xf2.mid)={vdd}
 .nodeset v(q)=0 v(qb)={vdd}
 
-.save v(d) v(ck) v(q)
+.save v(d) v(ck) v(q) i(vdda)
 
 .control
 set wall0 = `date +%s.%N`
@@ -100,7 +105,12 @@ while $k < 2
   meas tran tc when v(ck)=$&vh rise=1 td=4.5n
   meas tran qv find v(q) at=8.55n
   meas tran q1v find v(q) at=4.9e-9
+  meas tran ea integ i(vdda) from=4.5n to=8.5n
   let psk = 1e12 * (tc - td)
+  if $k = 0
+    let ph = -1e6 * ea * $&vdd0 / 4n
+    set phold = "$&ph"
+  end
   if q1v > vh
     set bad = 1
     echo "conversion 1 left q = 1: the latch is not in its known state"
@@ -192,12 +202,15 @@ if $bad = 0
   meas tran tc when v(ck)=$&vh rise=1 td=4.5n
   let tq = -1
   meas tran tq when v(q)=$&vh rise=1 td=4.5n
+  meas tran ea integ i(vdda) from=4.5n to=8.5n
+  let pf = -1e6 * ea * $&vdd0 / 4n
   let rsk = 1e12 * (tc - td) - $off
   echo "offset_ps = $off"
   if tq > tc
     let resolve_ps = 1e12 * (tq - tc)
     echo "resolve_ps = $&resolve_ps"
     echo "resolve_skew_ps = $&rsk"
+    echo "arb_power_flip_uw = $&pf"
   else
     echo "q did not rise at pin skew offset + $&rsk ps"
     echo "resolve_ps = failed"
@@ -207,6 +220,9 @@ else
   echo "resolve_ps = failed"
 end
 echo "line_skew_ps = $lsk"
+if $bad = 0
+  echo "arb_power_hold_uw = $phold"
+end
 set wall1 = `date +%s.%N`
 let nconv = 2 * $nrun
 echo "runs = $nrun"

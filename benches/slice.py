@@ -24,7 +24,10 @@ it), then its own levels, then FLUSH conversions at its last level for the encod
 Figures (model/conversions.py does the measuring):
   ramp: 32 steps from 0.6 to 1.0 V in 2 segments of 16. codes, reversals, vin_code1_v,
         vin_code15_v; capture_margin_ps and hold_margin_ps, the least over the 32 steps, from
-        every arbiter's decision (its sense-node fall) at every conversion; decide_first_ps,
+        every arbiter's decision (its sense-node fall after its own ck edge) at every
+        conversion; undecided, the arbiter-conversions with no decision (each is named; any
+        makes both margins print as failed, and the *_decided_ps figures give the least margin
+        over the decided ones); decide_first_ps,
         decide_last_ps (a conversion's first and last decision at the encoder's pins, after its
         clk fall: the window that the encoder's constraints take); power_mw (VDD, averaged over
         the steps) and its breakdown by block, p_*_uw.
@@ -106,7 +109,8 @@ def deck(kind, j, settle, levels, env):
     meas = "\n".join(f"meas tran i_{b} avg i(v{b}) from={p0}n to={p1}n\nlet p_{b}_uw = i_{b}*vddc*1e6\n"
                      f"echo \"p_{b}_uw = $&p_{b}_uw\"" for b in BLOCKS)
     table = " ".join(["v(vin_s) v(clk)", *(f"v(code{b})" for b in range(4)),
-                      *(f"v(xdut.qb{k})" for k in range(1, N_ARB + 1)), *(f"s{k}" for k in range(1, N_ARB + 1))])
+                      *(f"v(xdut.qb{k})" for k in range(1, N_ARB + 1)), *(f"s{k}" for k in range(1, N_ARB + 1)),
+                      *(f"v(xdut.xtdc.f{k})" for k in range(1, N_ARB + 1))])
     return f"""* silvern {kind} segment {j}: the whole slice, {len(conv)} conversions, levels (V) {' '.join(f'{v:.4f}' for v in conv)}
 .include {env['header']}
 * slice runs only: reltol 1e-3 (the header's 1e-4 stays for the block benches); scratch runs of the
@@ -138,6 +142,7 @@ ccode3 code3 0 5f
 .save v(vin_s) v(clk) i(vdd) {' '.join(f'i(v{b})' for b in BLOCKS)} {' '.join(f'v(code{b})' for b in range(4))}
 + {' '.join(f'v(xdut.qb{k})' for k in range(1, N_ARB + 1))}
 + {' '.join(f'v({a}.on) v({a}.op)' for a in sense)}
++ {' '.join(f'v(xdut.xtdc.f{k})' for k in range(1, N_ARB + 1))}
 .tran 5p {tstop:.3f}n
 .control
 set wr_singlescale
@@ -157,8 +162,9 @@ rusage all
 def analyse(table, levels, vdd):
     """(codes, levels at the samples, setup, hold, first and last decision after the sample,
     wrong codes, pairs) of one segment's measured conversions."""
-    t, cols = cv.read_table(table, 2 + 4 + 2 * N_ARB)
-    vin, clk, bits, q, sense = cols[:, 0], cols[:, 1], cols[:, 2:6], cols[:, 6:21], cols[:, 21:36]
+    t, cols = cv.read_table(table, 2 + 4 + 3 * N_ARB)
+    vin, clk, bits, q, sense, ck = (cols[:, 0], cols[:, 1], cols[:, 2:6], cols[:, 6:21], cols[:, 21:36],
+                                    cols[:, 36:51])
     n_conv = SETTLE + len(levels) + FLUSH
     samples = cv.sample_instants(t, clk, vdd, (HOLD_NS - 1) * 1e-9)
     if len(samples) < n_conv:
@@ -169,13 +175,14 @@ def analyse(table, levels, vdd):
     got = cv.input_levels(t, vin, samples[measured])
     if np.max(np.abs(got - np.asarray(levels))) > 1e-3:
         raise ValueError(f"{table}: the input at the sample instants is not the asked sequence")
-    dec = cv.decisions(t, sense, vdd, samples[0] - 1e-12, SETTLE + len(levels) + 1)
+    dec = cv.decisions(t, sense, ck, vdd, samples[0] - 1e-12, SETTLE + len(levels) + 1)
     d_out = cv.output_delays(t, q, vdd, dec)
     setup, hold = cv.margins(dec, d_out, samples, edges)
     rel = dec[measured] - samples[measured][:, None]
-    first = rel.min() + d_out[0]
-    last = rel.max() + d_out[1]
-    return codes, got, setup[measured], hold[measured], first, last
+    undecided = [(SETTLE + i, k + 1) for i, k in zip(*np.nonzero(np.isnan(dec[SETTLE:SETTLE + len(levels) + 1])))]
+    first = np.nanmin(rel) + d_out[0]
+    last = np.nanmax(rel) + d_out[1]
+    return codes, got, setup[measured], hold[measured], first, last, undecided
 
 
 def main(argv):
@@ -193,9 +200,10 @@ def main(argv):
         parts = segments(levels, count, before)
         decks = {f"seg{j}": deck(kind, j, settle, part, env) for j, (settle, part) in enumerate(parts)}
         done = runs.run_all(decks, env["dir"], env["temp"], clean=("table.txt",))
-        codes, vins, setup, hold, first, last, seconds, power = [], [], [], [], [], [], [], []
+        codes, vins, setup, hold, first, last, seconds, power, undecided = [], [], [], [], [], [], [], [], []
         for (name, (folder, log, _)), (settle, part) in zip(done.items(), parts):
-            c, v, s, h, f, la = analyse(folder / "table.txt", part, env["vdd"])
+            c, v, s, h, f, la, u = analyse(folder / "table.txt", part, env["vdd"])
+            undecided += [(name, conv, arb) for conv, arb in u]
             codes += list(c)
             vins += list(v)
             setup += list(s)
@@ -223,8 +231,14 @@ def main(argv):
             wrong, pairs = cv.wrong_codes(vins, codes)
             print(f"swing pairs compared = {pairs}; wrong at conversions: {wrong or 'none'}")
             print(f"wrong_codes = {len(wrong)}")
-        print(f"capture_margin_ps = {min(setup) * 1e12:.1f}")
-        print(f"hold_margin_ps = {min(hold) * 1e12:.1f}")
+        # an undecided conversion leaves its q wherever the balanced latch put it: no margin holds
+        for name, conv, arb in undecided:
+            print(f"{name}: arbiter {arb} made no decision in conversion {conv} (sense nodes balanced until precharge)")
+        print(f"undecided = {len(undecided)}")
+        print(f"capture_margin_decided_ps = {np.nanmin(setup) * 1e12:.1f}")
+        print(f"hold_margin_decided_ps = {np.nanmin(hold) * 1e12:.1f}")
+        print(f"capture_margin_ps = {'failed' if undecided else f'{np.nanmin(setup) * 1e12:.1f}'}")
+        print(f"hold_margin_ps = {'failed' if undecided else f'{np.nanmin(hold) * 1e12:.1f}'}")
         print(f"decide_first_ps = {min(first) * 1e12:.1f}")
         print(f"decide_last_ps = {max(last) * 1e12:.1f}")
         for key in power[0]:

@@ -9,11 +9,14 @@ edge after that (latency 2).
 
 Timing (architecture, "Conversion timing"; review item R18). Every arbiter decides at every
 conversion, whether or not its q changes: its decision is the fall of its sense node (the lower
-of its two precharged sense nodes, `on` and `op`, through VDD/2). The data reaches the encoder's
+of its two precharged sense nodes, `on` and `op`, through VDD/2, with hysteresis: see
+sense_falls). The data reaches the encoder's
 pin a latch-and-buffer delay later, d_out, measured in the same run from the decisions whose
 buffered q does flip (its largest value for the setup, its least for the hold):
 
-    D_i,k    time of arbiter k's decision in conversion i (the i-th sense-node fall after F_0)
+    D_i,k    time of arbiter k's decision in conversion i: its first sense-node fall after its
+             own ck edge of conversion i (the i-th fast-tap rise after F_0); none (NaN) when the
+             arbiter left its sense nodes balanced until precharge: an undecided conversion
     setup_i  = C_i - (max_k D_i,k + d_out_max)          capture margin
     hold_i   = (min_k D_i+1,k + d_out_min) - C_i        hold margin: the next conversion's first
                                                         decision must not reach the pin before C_i
@@ -103,18 +106,56 @@ def input_levels(t, vin, samples, before=10e-12):
     return np.interp(np.asarray(samples) - before, t, vin)
 
 
-def decisions(t, sense, vdd, first, count):
-    """(count, n_arbiters) decision times: arbiter k's j-th sense-node fall after `first` (the
-    sample instant of conversion 0) belongs to conversion j."""
-    sense = np.asarray(sense, float)
-    out = np.empty((count, sense.shape[1]))
+def sense_falls(t, v, vdd):
+    """Decisions on one sense node (the lower of the two): a fall from above 0.75 VDD (precharged,
+    armed) to below 0.45 VDD (decided), timed at its last fall through VDD/2 before that. A node
+    that hovers near mid-rail at a near-tie, crossing VDD/2 more than once, makes one decision,
+    at its final fall. (0.45 VDD, not lower: a sense amplifier's winning node need not reach the
+    rail; the arbiter of this design leaves it at 0.25-0.5 V on some q = 0 decisions at tt.)"""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    half = crossings(t, v, vdd / 2, rising=False)
+    events, armed = [], False
+    high, low = v > 0.75 * vdd, v < 0.45 * vdd
+    i = 0
+    while i < len(v):
+        if not armed:
+            nxt = np.argmax(high[i:]) if high[i:].any() else None
+            if nxt is None:
+                break
+            i += nxt
+            armed = True
+        else:
+            nxt = np.argmax(low[i:]) if low[i:].any() else None
+            if nxt is None:
+                break
+            i += nxt
+            before = half[half <= t[i]]
+            if before.size:
+                events.append(before[-1])
+            armed = False
+    return np.array(events)
+
+
+def decisions(t, sense, ck, vdd, first, count):
+    """(count, n_arbiters) decision times: arbiter k's decision in conversion j is its first
+    sense-node fall (sense_falls) after its own j-th ck edge (the fast tap rising through VDD/2,
+    counted from `first`, the sample instant of conversion 0) and before its next ck edge. A
+    conversion in which an arbiter made no decision (its sense nodes balanced until precharge)
+    is NaN there; an arbiter that saw fewer ck edges than conversions raises ValueError."""
+    sense, ck = np.asarray(sense, float), np.asarray(ck, float)
+    out = np.full((count, sense.shape[1]), np.nan)
     for k in range(sense.shape[1]):
-        falls = crossings(t, sense[:, k], vdd / 2, rising=False)
-        falls = falls[falls > first]
-        if len(falls) < count:
-            raise ValueError(f"arbiter {k + 1} decided {len(falls)} times after {first:g} s, "
+        edges = crossings(t, ck[:, k], vdd / 2, rising=True)
+        edges = edges[edges > first]
+        if len(edges) < count:
+            raise ValueError(f"arbiter {k + 1} was clocked {len(edges)} times after {first:g} s, "
                              f"{count} conversions asked for")
-        out[:, k] = falls[:count]
+        falls = sense_falls(t, sense[:, k], vdd)
+        bounds = np.append(edges, np.inf)
+        for j in range(count):
+            inside = falls[(falls > bounds[j]) & (falls < bounds[j + 1])]
+            if inside.size:
+                out[j, k] = inside[0]
     return out
 
 
@@ -125,8 +166,9 @@ def output_delays(t, q, vdd, dec):
     delays = []
     for k in range(q.shape[1]):
         edges = np.sort(np.concatenate([crossings(t, q[:, k], vdd / 2, rising) for rising in (True, False)]))
-        for j, d in enumerate(dec[:, k]):
-            end = dec[j + 1, k] if j + 1 < len(dec) else np.inf
+        made = dec[:, k][np.isfinite(dec[:, k])]
+        for j, d in enumerate(made):
+            end = made[j + 1] if j + 1 < len(made) else np.inf
             flips = edges[(edges > d) & (edges < end)]
             if flips.size:
                 delays.append(flips[0] - d)
@@ -136,7 +178,8 @@ def output_delays(t, q, vdd, dec):
 
 
 def margins(dec, d_out, samples, edges):
-    """Per conversion i (all but the last row of dec): the capture margin and the hold margin.
+    """Per conversion i (all but the last row of dec): the capture margin and the hold margin,
+    NaN where conversion i (setup) or i+1 (hold) holds an undecided arbiter.
     dec: (n, 15) decisions of conversions 0..n-1; d_out: (least, largest) output delay."""
     setup, hold = [], []
     for i in range(len(dec) - 1):

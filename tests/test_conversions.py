@@ -30,6 +30,7 @@ def synthetic(codes, dec, delay=None, levels=None):
     levels = np.linspace(0.6, 1.0, n) if levels is None else np.asarray(levels, float)
     vin = np.full_like(t, levels[0])
     sense = np.full((len(t), 15), VDD)
+    ck = np.zeros((len(t), 15))
     q = np.zeros((len(t), 15))
     bits = np.zeros((len(t), 4))
     for i in range(n):
@@ -37,11 +38,12 @@ def synthetic(codes, dec, delay=None, levels=None):
         for k in range(15):
             at = samples[i] + dec[i, k]
             sense[(t >= at) & (t < at + 1e-9), k] = 0.0
+            ck[(t >= at - 50e-12) & (t < at + 1e-9), k] = VDD     # the fast tap, 50 ps before
             q[t >= at + delay[i, k], k] = VDD if k < codes[i] else 0.0
         shown = (t >= samples[i] + 2 * TPER) & (t < samples[i] + 3 * TPER)
         for b in range(4):
             bits[shown, b] = VDD * ((codes[i] >> b) & 1)
-    return t, clk, vin, sense, q, bits, samples
+    return t, clk, vin, sense, ck, q, bits, samples
 
 
 def uniform(n, first=0.6e-9, step=0.1e-9):
@@ -50,10 +52,10 @@ def uniform(n, first=0.6e-9, step=0.1e-9):
 
 
 def measure(codes, dec, delay=None, levels=None):
-    t, clk, vin, sense, q, bits, _ = synthetic(codes, dec, delay, levels)
+    t, clk, vin, sense, ck, q, bits, _ = synthetic(codes, dec, delay, levels)
     samples = cv.sample_instants(t, clk, VDD, 5e-9)[:len(codes)]
     edges = cv.capture_edge_times(t, clk, VDD, "fall")
-    d = cv.decisions(t, sense, VDD, samples[0] - 1e-12, len(codes))
+    d = cv.decisions(t, sense, ck, VDD, samples[0] - 1e-12, len(codes))
     d_out = cv.output_delays(t, q, VDD, d)
     setup, hold = cv.margins(d, d_out, samples, edges)
     got = cv.read_codes(t, bits, VDD, samples, edges)
@@ -103,22 +105,47 @@ def test_output_delay_least_and_largest_in_both_orders():
         assert hold.min() == pytest.approx(0.6e-9 + 100e-12, abs=5e-12)
 
 
-def test_missing_decision_raises():
-    t, clk, vin, sense, q, bits, samples = synthetic([1, 2, 3], uniform(3))
-    sense[t > samples[2], 9] = VDD          # arbiter 10 never decides in conversion 2
+def test_a_hovering_sense_node_makes_one_late_decision():
+    # arbiter 6 in conversion 1: its sense node falls to ~0.6 V, wobbles across VDD/2 for 0.5 ns
+    # (a near-tie) and only then falls; one decision, at the final fall, 0.5 ns late
+    t, clk, vin, sense, ck, q, bits, samples = synthetic([1, 6, 3], uniform(3))
+    at = samples[1] + 0.6e-9 + 5 * 0.1e-9
+    hover = (t >= at) & (t < at + 0.5e-9)
+    sense[hover, 5] = VDD / 2 + 0.02 * np.sin(2 * np.pi * (t[hover] - at) / 0.1e-9)
+    sense[(t >= at + 0.45e-9) & (t < at + 0.5e-9), 5] = VDD / 2 + 0.05    # last above mid-rail
+    sense[(t >= at + 0.5e-9) & (t < at + 1e-9), 5] = 0.0
+    d = cv.decisions(t, sense, ck, VDD, samples[0] - 1e-12, 3)
+    assert d[1, 5] - samples[1] == pytest.approx(0.6e-9 + 0.5e-9 + 0.5e-9, abs=5e-12)
+    assert d[2, 5] - samples[2] == pytest.approx(1.1e-9, abs=5e-12)
+
+
+def test_an_undecided_conversion_is_marked_and_the_rest_stay_in_place():
+    t, clk, vin, sense, ck, q, bits, samples = synthetic([1, 2, 3, 4], uniform(4))
+    one = (t > samples[1]) & (t < samples[2])
+    sense[one, 9] = np.where(sense[one, 9] < VDD / 2, 0.56, sense[one, 9])   # balanced at 0.56 V
+    d = cv.decisions(t, sense, ck, VDD, samples[0] - 1e-12, 4)
+    assert np.isnan(d[1, 9])
+    assert d[2, 9] - samples[2] == pytest.approx(0.6e-9 + 0.9e-9, abs=5e-12)   # not shifted
+    setup, hold = cv.margins(d, (150e-12, 150e-12), samples, cv.capture_edge_times(t, clk, VDD, "fall"))
+    assert np.isnan(setup[1]) and np.isnan(hold[0]) and np.isfinite(setup[2])
+
+
+def test_missing_clock_raises():
+    t, clk, vin, sense, ck, q, bits, samples = synthetic([1, 2, 3], uniform(3))
+    ck[t > samples[2], 9] = 0.0             # arbiter 10 is not clocked in conversion 2
     with pytest.raises(ValueError, match="arbiter 10"):
-        cv.decisions(t, sense, VDD, samples[0] - 1e-12, 3)
+        cv.decisions(t, sense, ck, VDD, samples[0] - 1e-12, 3)
 
 
 def test_no_flip_raises():
-    t, clk, vin, sense, q, bits, samples = synthetic([4, 4, 4], uniform(3))
-    d = cv.decisions(t, sense, VDD, samples[0] - 1e-12, 3)
+    t, clk, vin, sense, ck, q, bits, samples = synthetic([4, 4, 4], uniform(3))
+    d = cv.decisions(t, sense, ck, VDD, samples[0] - 1e-12, 3)
     with pytest.raises(ValueError, match="no arbiter output flipped"):
         cv.output_delays(t, np.zeros_like(q), VDD, d)
 
 
 def test_too_short_a_run_raises():
-    t, clk, vin, sense, q, bits, samples = synthetic([1, 2, 3], uniform(3))
+    t, clk, vin, sense, ck, q, bits, samples = synthetic([1, 2, 3], uniform(3))
     edges = cv.capture_edge_times(t, clk, VDD, "fall")
     with pytest.raises(ValueError):
         cv.read_codes(t, bits, VDD, np.append(samples, samples[-1] + np.arange(1, 4) * TPER), edges)

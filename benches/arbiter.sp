@@ -32,7 +32,7 @@ silvern arbiter bench: arbiter offset (row arbiter_offset_sigma, 30 fixed-seed s
 vdd VDD 0 {vdd}
 vdda VDDA 0 {vdd}                                  $ the arbiter's own supply: its power alone
 iref VDD iref {iref_ua*1u}
-xb iref vbn_vtc vbp_det vbn_l vbp_l VDD 0 silvern_bias
+xb iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias
 * start / stop sources: 30 ps edges, 50 ohm, two kit inverters each (real drivers, as benches/lsb.sp)
 vsa sa 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
 rsa sa sa1 50
@@ -45,15 +45,18 @@ rso so so1 50
 xso1 so2 so1 VDD 0 sg13g2_inv_1
 xso2 stop so2 VDD 0 sg13g2_inv_1
 * slow line piece (start edge), as slow stages 0, 1, 2 of the array
-xs0 start s0 vbn_l vbp_l VDD 0 silvern_dstage nst=4 $ stage ahead of the tap: tap stage's real driver
-xs1 s0 d vbn_l vbp_l VDD 0 silvern_dstage nst=4    $ tap stage: its output is the arbiter's d
-xs2 d s2 vbn_l vbp_l VDD 0 silvern_dstage nst=4    $ next stage of the line: part of the d tap load
+xs0 start s0 vbn_s vbp_s VDD 0 silvern_dstage   $ stage ahead of the tap (slow bias): tap stage's real driver
+xs1 s0 d vbn_s vbp_s VDD 0 silvern_dstage      $ tap stage: its output is the arbiter's d
+xsm0 s0 0 cap_cmim w=1.54u l=1.54u               $ slow tap dC on the stage ahead's output (as slow taps 1..16)
+xsm1 d 0 cap_cmim w=1.54u l=1.54u                $ slow tap dC on d, as in the array
+xs2 d s2 vbn_s vbp_s VDD 0 silvern_dstage      $ next stage of the line: part of the d tap load
+xsm2 s2 0 cap_cmim w=1.54u l=1.54u               $ slow tap dC on the next tap
 cd d 0 1f                                          $ wire estimate: tap to arbiter, as in the array
 cs2 s2 0 1f                                        $ wire estimate on the next tap (its own arbiter left out)
 * fast line piece (stop edge), as fast stages 0, 1, 2 of the array
-xf0 stop f0 vbn_l vbp_l VDD 0 silvern_dstage nst=6 $ stage ahead of the tap
-xf1 f0 ck vbn_l vbp_l VDD 0 silvern_dstage nst=6   $ tap stage: its output is the arbiter's ck
-xf2 ck f2 vbn_l vbp_l VDD 0 silvern_dstage nst=6   $ next stage of the line: part of the ck tap load
+xf0 stop f0 vbn_f vbp_f VDD 0 silvern_dstage   $ stage ahead of the tap (fast bias)
+xf1 f0 ck vbn_f vbp_f VDD 0 silvern_dstage     $ tap stage: its output is the arbiter's ck
+xf2 ck f2 vbn_f vbp_f VDD 0 silvern_dstage     $ next stage of the line: part of the ck tap load
 cck ck 0 1f                                        $ wire estimate: tap to arbiter, as in the array
 cf2 f2 0 1f                                        $ wire estimate on the next tap
 * the arbiter under test and its loads

@@ -85,7 +85,7 @@ def deck(skews, header, netlist, kit):
 .include {ROOT / 'cells' / 'silvern_vernier.sp'}
 vdd VDD 0 {{vdd}}
 iref VDD iref {IREF_UA}u
-xb iref vbn_vtc vbp_det vbn_l vbp_l VDD 0 silvern_bias
+xb iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias
 * start / stop sources: 30 ps edges, 50 ohm, two kit inverters each (real drivers)
 vsa sa 0 {pwl(starts)}
 rsa sa sa1 50
@@ -95,7 +95,7 @@ vso so 0 {pwl(stops)}
 rso so so1 50
 xso1 so2 so1 VDD 0 sg13g2_inv_1
 xso2 stop so2 VDD 0 sg13g2_inv_1
-xv start stop vbn_l vbp_l {qs} VDD 0 silvern_vernier
+xv start stop vbn_s vbp_s vbn_f vbp_f {qs} VDD 0 silvern_vernier
 * operating-point help, as in the lsb bench: lines idle low, latches reset
 .nodeset v(start)=0 v(stop)=0 {' '.join(f'v({tap})=0' for tap in taps)}
 .nodeset {' '.join(f'v({tap[:3]}x{tap[3:]}.mid)={{vdd}}' for tap in taps)}

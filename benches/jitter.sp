@@ -16,7 +16,8 @@ silvern jitter bench: delay-line jitter, an ESTIMATE from .noise at a static swi
 *   5. the 15 stages of each line, all uncorrelated: jitter_ps = sqrt(15 (sigma_slow^2 + sigma_fast^2)).
 * Each stage under test carries its real load, as in the array (cells/silvern_vernier.sp): the
 * next stage of its line, an arbiter input and the 1 fF tap wire estimate; its bias comes from
-* its own silvern_bias at Iref 10 uA. Slow line stage nst=4 (arbiter d), fast line nst=6 (ck).
+* its own silvern_bias at Iref 10 uA. Slow line stage on vbn_s/vbp_s (arbiter d), fast line on vbn_f/vbp_f (ck);
+* the stage ahead of the one under test is the array's dummy stage 0 (slow bias in both lines).
 * The static point holds both inverters of the stage in their high-gain region for all time, so
 * the noise below the edge's own bandwidth is counted with the full DC gain: the estimate errs
 * high. Printed beside it, not a row: jitter_edge_band_ps, the same steps with the noise taken
@@ -33,20 +34,22 @@ vdd VDD 0 {vdd}
 * --- static copies for .dc and .noise: input held by a DC source at the stage's trip -----------
 * slow line stage
 ibs VDD ibs 10u
-xbs ibs vbn_vtc_s vbp_det_s vbn_ls vbp_ls VDD 0 silvern_bias
+xbs ibs vbn_vtc_s vbp_det_s vbn_ls vbp_ls vbn_lsf vbp_lsf VDD 0 silvern_bias
 vins ins 0 dc 0.6 ac 1                                    $ DC held at the trip by the search below; ac 1 names it the noise input
-xns ins ons vbn_ls vbp_ls VDD 0 silvern_dstage nst=4     $ stage under test (slow line)
-xnsn ons nsn vbn_ls vbp_ls VDD 0 silvern_dstage nst=4    $ next stage of the line: part of the tap load
+xns ins ons vbn_ls vbp_ls VDD 0 silvern_dstage           $ stage under test (slow line)
+xnsn ons nsn vbn_ls vbp_ls VDD 0 silvern_dstage          $ next stage of the line: part of the tap load
 xnsa ons nsck nsq nsqb VDD 0 silvern_arbiter             $ arbiter d input on the tap
 vnsck nsck 0 0                                           $ that arbiter's ck held low (precharge)
 cns ons 0 1f                                             $ wire estimate: tap to arbiter, as in the array
 cnsn nsn 0 1f                                            $ wire estimate on the next tap
+xmns ons 0 cap_cmim w=1.54u l=1.54u                  $ slow tap dC, as in the array
+xmnsn nsn 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC on the next tap
 * fast line stage
 ibf VDD ibf 10u
-xbf ibf vbn_vtc_f vbp_det_f vbn_lf vbp_lf VDD 0 silvern_bias
+xbf ibf vbn_vtc_f vbp_det_f vbn_lfs vbp_lfs vbn_lf vbp_lf VDD 0 silvern_bias
 vinf inf 0 dc 0.6 ac 1                                    $ as vins
-xnf inf onf vbn_lf vbp_lf VDD 0 silvern_dstage nst=6     $ stage under test (fast line)
-xnfn onf nfn vbn_lf vbp_lf VDD 0 silvern_dstage nst=6    $ next stage of the line
+xnf inf onf vbn_lf vbp_lf VDD 0 silvern_dstage           $ stage under test (fast line)
+xnfn onf nfn vbn_lf vbp_lf VDD 0 silvern_dstage          $ next stage of the line
 xnfa nfd onf nfq nfqb VDD 0 silvern_arbiter              $ arbiter ck input on the tap
 vnfd nfd 0 0                                             $ that arbiter's d held low
 cnf onf 0 1f                                             $ wire estimate: tap to arbiter
@@ -56,27 +59,30 @@ cnfn nfn 0 1f                                            $ wire estimate on the 
 * source: 30 ps edges through 50 ohm and two kit inverters, then one line stage (as the array's
 * dummy stage 0), whose tap also carries an arbiter input and its wire; high 2 ns of every 4 ns
 ibt VDD ibt 10u
-xbt ibt vbn_vtc_t vbp_det_t vbn_lt vbp_lt VDD 0 silvern_bias
+xbt ibt vbn_vtc_t vbp_det_t vbn_lt vbp_lt vbn_ltf vbp_ltf VDD 0 silvern_bias
 vp p 0 pulse(0 {vdd} 0.5n 30p 30p 1.97n 4n)
 rp p p1 50
 xp1 p2 p1 VDD 0 sg13g2_inv_1
 xp2 p3 p2 VDD 0 sg13g2_inv_1
 * slow line
-xts0 p3 tsi vbn_lt vbp_lt VDD 0 silvern_dstage nst=4     $ stage ahead of the one under test
+xts0 p3 tsi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test
 xtsia tsi tsck tsiq tsiqb VDD 0 silvern_arbiter          $ arbiter input on that tap
 cts0 tsi 0 1f                                            $ wire estimate
-xts tsi tso vbn_lt vbp_lt VDD 0 silvern_dstage nst=4     $ stage under test (slow line), transient copy
-xtsn tso tsn vbn_lt vbp_lt VDD 0 silvern_dstage nst=4    $ next stage of the line
+xmts0 tsi 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC, as in the array
+xts tsi tso vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage under test (slow line), transient copy
+xtsn tso tsn vbn_lt vbp_lt VDD 0 silvern_dstage          $ next stage of the line
 xtsa tso tsck tsq tsqb VDD 0 silvern_arbiter             $ arbiter d input on the tap
 cts tso 0 1f                                             $ wire estimate
 ctsn tsn 0 1f                                            $ wire estimate on the next tap
+xmts tso 0 cap_cmim w=1.54u l=1.54u                  $ slow tap dC, as in the array
+xmtsn tsn 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC on the next tap
 vtsck tsck 0 0                                           $ the two arbiters' ck held low
 * fast line
-xtf0 p3 tfi vbn_lt vbp_lt VDD 0 silvern_dstage nst=6     $ stage ahead of the one under test
+xtf0 p3 tfi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test
 xtfia tfd tfi tfiq tfiqb VDD 0 silvern_arbiter           $ arbiter input on that tap
 ctf0 tfi 0 1f                                            $ wire estimate
-xtf tfi tfo vbn_lt vbp_lt VDD 0 silvern_dstage nst=6     $ stage under test (fast line), transient copy
-xtfn tfo tfn vbn_lt vbp_lt VDD 0 silvern_dstage nst=6    $ next stage of the line
+xtf tfi tfo vbn_ltf vbp_ltf VDD 0 silvern_dstage     $ stage under test (fast line), transient copy
+xtfn tfo tfn vbn_ltf vbp_ltf VDD 0 silvern_dstage    $ next stage of the line
 xtfa tfd tfo tfq tfqb VDD 0 silvern_arbiter              $ arbiter ck input on the tap
 ctf tfo 0 1f                                             $ wire estimate
 ctfn tfn 0 1f                                            $ wire estimate on the next tap

@@ -18,21 +18,22 @@ vck clks 0 PULSE({vdd} 0 2n 30p 30p 1.97n 4n)
 rck clks clk 50
 
 xclk clk smp smp_b VDD 0 silvern_clkbuf
-xbias iref vbn_vtc vbp_det vbn_l vbp_l VDD 0 silvern_bias
+xbias iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias
 xvtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD 0 silvern_vtc
-xl0s start l0s vbn_l vbp_l VDD 0 silvern_dstage nst=4
-xl1s l0s l1s vbn_l vbp_l VDD 0 silvern_dstage nst=4
-xl0f stop l0f vbn_l vbp_l VDD 0 silvern_dstage nst=6
-xl1f l0f l1f vbn_l vbp_l VDD 0 silvern_dstage nst=6
+xl0s start l0s vbn_s vbp_s VDD 0 silvern_dstage   $ slow line dummy stage 0 (slow bias, as in the array)
+xl1s l0s l1s vbn_s vbp_s VDD 0 silvern_dstage    $ slow stage 1
+xl1sm l1s 0 cap_cmim w=1.54u l=1.54u               $ slow tap 1's dC, as in the array
+xl0f stop l0f vbn_s vbp_s VDD 0 silvern_dstage   $ fast line dummy stage 0: slow bias too (R24)
+xl1f l0f l1f vbn_f vbp_f VDD 0 silvern_dstage    $ fast stage 1
 
 * replica detector for the static trip (same devices as the cell's detector, same vbp_det)
 vgr grep 0 PWL(0 0.6 2n 0.6 14n 0.2)
-xrd dnrep grep 0 0 sg13_lv_nmos w=8u l=0.25u ng=2
-xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=2.5u l=0.5u
-xrg pgrep 0 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xri1p o1rep vbp_det VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xri1n o1rep dnrep 0 0 sg13_lv_nmos w=1.5u l=0.25u
-xrfb dnrep o1rep VDD VDD sg13_lv_pmos w=0.3u l=1u
+xrd dnrep grep 0 0 sg13_lv_nmos w=6u l=0.25u ng=4
+xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=2.8u l=0.5u
+xrg pgrep 0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrfb dnrep o1rep pgrep VDD sg13_lv_pmos w=0.3u l=0.13u
+xri1p o1rep dnrep VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xri1n o1rep dnrep 0 0 sg13_lv_nmos w=1.5u l=0.18u
 
 .save v(start) v(stop) v(xvtc.nr) v(xvtc.ni) v(grep) v(o1rep)
 

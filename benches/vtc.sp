@@ -6,7 +6,7 @@ silvern vtc bench: VTC gain, node capacitance, trip, headroom, sampling error, b
 * Figures:
 *   gain_ps_per_mv   least-squares slope of dt = t(stop) - t(start) against vin (4 inputs)
 *   inl_ps           largest residual of dt from that line
-*   c_node_ff        I_sink x dt/dV of the input node (0.9 -> 0.7 V at vin 1.0 V); I_sink = 12
+*   c_node_ff        I_sink x dt/dV of the input node (0.9 -> 0.7 V at vin 1.0 V); I_sink = 13
 *                    x the current of a replica sink unit at the same vbn_vtc, drain 0.75 V
 *   trip_v           static trip: gate voltage of a replica detector (same devices, same
 *                    vbp_det) ramped at 20 mV/ns where its first inverter switches
@@ -17,6 +17,12 @@ silvern vtc bench: VTC gain, node capacitance, trip, headroom, sampling error, b
 *   vbn_kick_mv      peak-to-peak of vbn_vtc over the 4 measured conversions
 *   det_delay_ps     t(start rises) - t(nref crosses trip_v), conversion at 10 ns
 *   clk_smp_ps, smp_edge_ps, clkbuf_uw, vtc_uw, bias_uw   clock buffer timing and block powers
+*   stress_v         largest voltage across any terminal pair (g-s, g-d, d-s, each to the bulk) over
+*                    the whole transient, among the VTC devices a boost or a cascode can stress (R16):
+*                    the sampling switches XMsp (PMOS, gate smp_b, well on the source), their dummies
+*                    XMsd and recharge helpers XMsh, the sink cascodes XMcs (drain up to VDD through
+*                    the dummy drain), the steering switches XMen and XMdm and the clamps XMcl, both
+*                    halves; the project row reads it at ff_cold, where the 1.0 V input is applied
 .csparam vdd0={vdd}
 
 vdd VDD 0 {vdd}
@@ -35,28 +41,31 @@ vck clks 0 PULSE({vdd} 0 2n 30p 30p 1.97n 4n)
 rck clks clk 50
 
 xclk clk smp smp_b VDDC 0 silvern_clkbuf
-xbias iref vbn_vtc vbp_det vbn_l vbp_l VDDB 0 silvern_bias
+xbias iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDDB 0 silvern_bias
 xvtc vin vref smp smp_b vbn_vtc vbp_det start stop VDDV 0 silvern_vtc
 * loads: each line's dummy stage 0, then its stage 1 (slow line: start; fast line: stop)
-xl0s start l0s vbn_l vbp_l VDDL 0 silvern_dstage nst=4
-xl1s l0s l1s vbn_l vbp_l VDDL 0 silvern_dstage nst=4
-xl0f stop l0f vbn_l vbp_l VDDL 0 silvern_dstage nst=6
-xl1f l0f l1f vbn_l vbp_l VDDL 0 silvern_dstage nst=6
+xl0s start l0s vbn_s vbp_s VDDL 0 silvern_dstage   $ slow line dummy stage 0 (slow bias, as in the array)
+xl1s l0s l1s vbn_s vbp_s VDDL 0 silvern_dstage    $ slow stage 1
+xl1sm l1s 0 cap_cmim w=1.54u l=1.54u               $ slow tap 1's dC, as in the array
+xl0f stop l0f vbn_s vbp_s VDDL 0 silvern_dstage   $ fast line dummy stage 0: slow bias too (R24)
+xl1f l0f l1f vbn_f vbp_f VDDL 0 silvern_dstage    $ fast stage 1
 
 * replica detector for the static trip (same devices as the cell's detector, same vbp_det)
 vgr grep 0 PWL(0 0.6 4n 0.6 24n 0.2)
-xrd dnrep grep 0 0 sg13_lv_nmos w=8u l=0.25u ng=2
-xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=2.5u l=0.5u
-xrg pgrep 0 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xri1p o1rep vbp_det VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xri1n o1rep dnrep 0 0 sg13_lv_nmos w=1.5u l=0.25u
-xrfb dnrep o1rep VDD VDD sg13_lv_pmos w=0.3u l=1u
-* replica sink unit: the current of one of the 12 units at the mid-ramp drain voltage
+xrd dnrep grep 0 0 sg13_lv_nmos w=6u l=0.25u ng=4
+xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=2.8u l=0.5u
+xrg pgrep 0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrfb dnrep o1rep pgrep VDD sg13_lv_pmos w=0.3u l=0.13u
+xri1p o1rep dnrep VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xri1n o1rep dnrep 0 0 sg13_lv_nmos w=1.5u l=0.18u
+* replica sink unit: the current of one of the 13 units at the mid-ramp drain voltage
 xrs drs vbn_vtc 0 0 sg13_lv_nmos w=1u l=1u
 vrsk drs 0 0.75
 
 .save v(start) v(stop) v(smp) v(smp_b) v(clk) v(vbn_vtc) v(xvtc.nr) v(xvtc.ni) v(xvtc.enr)
 .save v(grep) v(o1rep) i(vrsk) i(vmc) i(vmv) i(vmb)
+.save v(vin) v(vref) v(VDDV) v(xvtc.eni) v(xvtc.enbr) v(xvtc.enbi) v(xvtc.dsr) v(xvtc.dsi)
+.save v(xvtc.skr) v(xvtc.ski) v(xvtc.vclamp) v(xvtc.hgr) v(xvtc.hgi) v(xvtc.smpd)
 
 .control
 shell date +%s.%N | tee vtc_t0.txt
@@ -97,7 +106,7 @@ let dt_1000_ps = d5 * 1e12
 meas tran tna when v(xvtc.ni)=0.9 fall=1 td=22n
 meas tran tnb when v(xvtc.ni)=0.7 fall=1 td=22n
 meas tran isk avg i(vrsk) from=10n to=22n
-let c_node_ff = 1e15 * 12 * abs(isk) * (tnb - tna) / 0.2
+let c_node_ff = 1e15 * 13 * abs(isk) * (tnb - tna) / 0.2
 * --- sampled values (end of sampling) and start values (sink steered in) ---
 meas tran tf2 when v(smp)=$&hv fall=1 td=9.5n
 meas tran tf3 when v(smp)=$&hv fall=1 td=13.5n
@@ -160,6 +169,196 @@ let start_ps = 1e12 * (ts2 - 10n)
 meas tran vbmax max v(vbn_vtc) from=10n to=25n
 meas tran vbmin min v(vbn_vtc) from=10n to=25n
 let vbn_kick_mv = 1e3 * (vbmax - vbmin)
+* --- device stress (R16): every terminal pair of the switch, dummy, helper, cascode, steering and clamp devices ---
+let stress_v = 0
+let sv = vecmax(abs(v(xvtc.nr) - v(smp_b)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.nr) - v(vref)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(smp_b) - v(vref)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.nr) - v(xvtc.smpd)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.smpd) - v(vref)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.nr) - v(xvtc.hgr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.hgr) - v(vref)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.nr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.hgr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(vref)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsr) - v(xvtc.vclamp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsr) - v(xvtc.skr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.vclamp) - v(xvtc.skr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.vclamp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.skr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.nr) - v(xvtc.enr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enr) - v(xvtc.dsr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.enbr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enbr) - v(xvtc.dsr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.dsr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enbr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.vclamp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(smp_b)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(vin)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(smp_b) - v(vin)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(xvtc.smpd)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.smpd) - v(vin)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(xvtc.hgi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.hgi) - v(vin)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.hgi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(vin)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsi) - v(xvtc.vclamp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsi) - v(xvtc.ski)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.vclamp) - v(xvtc.ski)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.dsi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ski)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(xvtc.eni)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.eni) - v(xvtc.dsi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.eni)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.enbi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enbi) - v(xvtc.dsi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.dsi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.enbi)))
+if sv > stress_v
+  let stress_v = sv
+end
 * --- clock buffer ---
 meas tran tck when v(clk)=$&hv fall=1 td=9.5n
 meas tran tsm when v(smp)=$&hv fall=1 td=9.5n
@@ -199,6 +398,7 @@ echo "smp_edge_ps = $&smp_edge_ps"
 echo "clkbuf_uw = $&clkbuf_uw"
 echo "vtc_uw = $&vtc_uw"
 echo "bias_uw = $&bias_uw"
+echo "stress_v = $&stress_v"
 echo "conversions = 6"
 shell yes 6 | head -2 | tee vtc_n.txt
 shell tac vtc_t0.txt | paste -d/ - vtc_n.txt | paste -sd- | bc -l | xargs printf %.4e | xargs echo sec_per_conversion EQ | sed s/EQ/=/

@@ -21,9 +21,9 @@
 * bench's top (architecture, "Power"); the top silvern below ties them to one VDD.
 .subckt silvern_core vin vref iref clk rst_n code0 code1 code2 code3 vdd_clk vdd_bias vdd_vtc vdd_tdc vdd_q VSS
 xclk clk smp smp_b vdd_clk VSS silvern_clkbuf
-xbias iref vbn_vtc vbp_det vbn_l vbp_l vdd_bias VSS silvern_bias
+xbias iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f vdd_bias VSS silvern_bias
 xvtc vin vref smp smp_b vbn_vtc vbp_det start stop vdd_vtc VSS silvern_vtc
-xtdc start stop vbn_l vbp_l q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_tdc VSS silvern_vernier
+xtdc start stop vbn_s vbp_s vbn_f vbp_f q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_tdc VSS silvern_vernier
 * each q loads a kit cell before the bridge (R8): the arbiter sees a real gate, the bridge a real edge
 xqb1 qb1 q1 vdd_q VSS sg13g2_buf_1
 xqb2 qb2 q2 vdd_q VSS sg13g2_buf_1

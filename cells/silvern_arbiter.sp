@@ -1,68 +1,67 @@
-* silvern_arbiter - Vernier arbiter: sense-amplifier flip-flop that samples d as a level at the
-* rising ck edge, behind equal input inverters, with a NAND SR latch holding the decision.
+* silvern_arbiter - Vernier arbiter: a StrongARM whose input pair compares the two tap ramps
+* directly (no buffers), switched on by the two taps together, with a NAND SR latch holding the
+* decision.
 * Ports: d ck q qb VDD VSS
 *   d   slow-line tap k (the start edge), ck  fast-line tap k (the stop edge)
-*   q   1 when d is high at the ck edge (the start edge rose first), held until the next rising ck
+*   q   1 when d rose first (d is higher than ck while both ramp), held until the next conversion
 *   qb  its complement (q and qb each drive one kit cell input at the top)
 * Internal nodes probed by the slice's timing bench (R18): on, op - the sense nodes, precharged
-* high while ck is low; at every decision one of them falls (on for q = 1, op for q = 0).
+* high while both taps are low (so always while ck is low, see below); at every decision one of
+* them falls (on for q = 1, op for q = 0), never before ck has risen.
 * Operating point of the sizes: tt, 1.2 V, 27 C, Iref 10 uA, taps from the present line pieces
-* (benches/arbiter.sp: tap 20-80% slope ~7.9 mV/ps, ~150 ps edges). Figures of this cell there
-* (schematic, scratch runs of the bench circuit at fixed skews): d pin to dp ~118 ps, ck pin to
-* cki ~81 ps, flip point between -10 and 0 ps of pin skew, q 218 ps after ck at 70 ps lead.
+* (benches/arbiter.sp). Figures of this cell there, schematic: offset +4.25 ps nominal, resolve_ps
+* 292.2 ps, supply power 3.60 / 7.45 uW latch holding / moving (signoff sim signoff/silvern.toml
+* arbiter --corner tt --samples 0 -j 2); offset mean / sigma +4.38 / 2.26 ps over 30 samples (the
+* same with --samples 30; sample 19 lost one transient, see doc/sizing.md); pin load 4.77 / 4.82 fF
+* on d / ck and tap 20-80% slopes 8.26 / 10.04 mV/ps (scratch deck, pin charge over one edge).
 *
-* How it works. ck -> inverter -> inverter -> cki clocks the StrongARM tail and its precharge.
-* d -> the same first inverter -> four small inverters: dp (true, 4 inversions) on M1 and
-* db = not dp (5 inversions) on M2. db falls one inverter after dp rises, so around a tie both
-* inputs are high (both sides conduct) and never both low: a late d cannot leave the pair off and
-* win by default (the first cut's failure, doc/failures.md). The StrongARM keeps listening to its
-* inputs for ~40 ps after the tail turns on (until the sense nodes part); the two extra
-* inverters in the d path (~35 ps) and the slightly long ck inverter 2 (L 0.16) put the flip
-* point back near zero pin skew (a setup-time match, not a logic function).
-* Mismatch: the first inverters see the slow taps; their trip mismatch over the tap slope is the
-* larger term, hence matching area on them alone (equal on d and ck, so the taps carry equal loads).
+* How it works. With both taps low the series precharge PMOS hold on and op high and the tail is
+* off. The tail is two swapped series stacks (d over ck, ck over d): it conducts only once BOTH
+* taps are above a threshold, so nothing can discharge on or op before ck rises. M1 (gate d) and
+* M2 (gate ck) then see the two ramps themselves: if d leads ck by dt, d is higher by about
+* slope x dt all through the overlap of the two ramps, M1 carries more current, x1 and then on
+* fall first, and the cross-coupled pairs regenerate. The flip point is set by voltage over
+* slope at the pair (its Vt mismatch over the tap slope), not by the delays of buffer chains:
+* the first pass's buffers (d through 6 inverters, ck through 2) made every inverter's delay
+* mismatch a one-for-one offset term (doc/sizing.md, "Arbiter").
+* In the q = 0 case (ck first) the decision waits for d: op falls when d rises. The latest
+* decision in the array is therefore max(t_d, t_ck) of arbiter 15, about the same time as the
+* latest ck (the Vernier's full scale ends where the two last taps meet).
+* The reset edges cannot flip the latch: on and op are pulled up only when both taps are low
+* again (series precharge), so both rise together and the NAND latch holds.
+* Mean offset: untrimmed, the flip point sat at d leading by 9.1 ps (tt). The likely cause, not
+* checked: the fast tap (ck) is steeper, and the decision is weighted to the upper part of the
+* ramps (the tail current grows with the inputs), where a steeper ck is the higher. M3 wider
+* than M4 trims it (see M3).
 .subckt silvern_arbiter d ck q qb VDD VSS
-* --- first inverters: the only gates on the taps, identical on d and ck
-XID1n dn d VSS VSS sg13_lv_nmos w=0.7u l=0.18u    $ area 0.126 um2: sigma Vt 11 mV (3.9 mV.um); mid-rail trip with the PMOS below
-XID1p dn d VDD VDD sg13_lv_pmos w=0.7u l=0.18u    $ area 0.126 um2: sigma Vt 6.2 mV (2.2 mV.um); tap load ~2.5 fF with the NMOS
-XIC1n cn ck VSS VSS sg13_lv_nmos w=0.7u l=0.18u   $ equal to the d inverter: equal tap load, equal trip
-XIC1p cn ck VDD VDD sg13_lv_pmos w=0.7u l=0.18u   $ equal to the d inverter
-* --- d path after the first inverter: sharp edges, small devices (their Vt over a ~30 mV/ps edge is small)
-XID2n dp0 dn VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ same input load as the ck inverter 2, so dn and cn see equal Miller loads
-XID2p dp0 dn VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ 2x NMOS for equal edges
-XIDan da dp0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ setup-match delay, first of two: minimum-size, light load on dp0
-XIDap da dp0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ 2x NMOS
-XIDbn dp da VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ drives M1 and the complement inverter (~1.5 fF)
-XIDbp dp da VDD VDD sg13_lv_pmos w=0.6u l=0.13u   $ 2x NMOS
-XID3n db dp VSS VSS sg13_lv_nmos w=0.2u l=0.13u   $ complement for M2: one inverter after dp, so the pair is never both off
-XID3p db dp VDD VDD sg13_lv_pmos w=0.4u l=0.13u   $ 2x NMOS
-* --- ck path after the first inverter: drives the tail and four precharge gates (~4 fF)
-XIC2n cki cn VSS VSS sg13_lv_nmos w=0.3u l=0.16u  $ L 0.16 (not 0.13): ~10 ps later cki, the last part of the setup match
-XIC2p cki cn VDD VDD sg13_lv_pmos w=0.6u l=0.16u  $ 2x NMOS
-* --- StrongARM sense amplifier
-XM1 x1 dp tail VSS sg13_lv_nmos w=0.7u l=0.13u    $ input pair: dp side discharges on (q = 1)
-XM2 x2 db tail VSS sg13_lv_nmos w=0.7u l=0.13u    $ matched to M1: db side discharges op (q = 0)
-XMT tail cki VSS VSS sg13_lv_nmos w=2u l=0.13u    $ tail: ~3x an input device, short evaluation
-XM3 on op x1 VSS sg13_lv_nmos w=0.8u l=0.13u      $ cross-coupled NMOS: regeneration
-XM4 op on x2 VSS sg13_lv_nmos w=0.8u l=0.13u      $ matched to M3
-XM5 on op VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ cross-coupled PMOS: regeneration and hold of the decided state
-XM6 op on VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ matched to M5
-XMR1 on cki VDD VDD sg13_lv_pmos w=0.25u l=0.13u  $ precharge of on while ck is low (~2 ns available)
-XMR2 op cki VDD VDD sg13_lv_pmos w=0.25u l=0.13u  $ precharge of op
-XMR3 x1 cki VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ precharge of x1: no memory of the last decision
-XMR4 x2 cki VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ precharge of x2
+* --- input pair: the only devices whose mismatch is the offset to first order
+XM1 x1 d t VSS sg13_lv_nmos w=1.0u l=0.2u   $ d side: discharges on (q = 1); area 0.2 um2, sigma Vt 8.7 mV (3.9 mV.um): pair 12.3 mV over ~9 mV/ps taps
+XM2 x2 ck t VSS sg13_lv_nmos w=1.0u l=0.2u  $ ck side: matched to M1 (equal tap load)
+* --- tail: two swapped series stacks, on only when d AND ck are high; each tap sees one top and one bottom gate
+XTA1 t d ta VSS sg13_lv_nmos w=0.6u l=0.13u    $ stack A, d on top: small (its mismatch is common-mode), ~0.7 fF of tap load (hand estimate)
+XTA2 ta ck VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack A, ck at the rail
+XTB1 t ck tb VSS sg13_lv_nmos w=0.6u l=0.13u   $ stack B, ck on top: mirror of stack A, so d and ck load alike
+XTB2 tb d VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ stack B, d at the rail
+* --- cross-coupled pairs: regeneration; their mismatch enters divided by the pair's gain
+XM3 on op x1 VSS sg13_lv_nmos w=1.0u l=0.13u   $ NMOS regeneration; 1.0u against M4's 0.6u is the setup trim: it moves the nominal flip point from +9.1 to +4.4 ps at tt
+XM4 op on x2 VSS sg13_lv_nmos w=0.6u l=0.13u   $ regeneration on op's side, 0.6u as the untrimmed cell; see M3
+XM5 on op VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ PMOS regeneration and hold of the decided state
+XM6 op on VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ matched to M5
+* --- precharge: series PMOS on each sense node, conducting only with both taps low (~2 ns available)
+XPN1 pn ck VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum: 2 ns to recharge ~4 fF; ck above d on on's side
+XPN2 on d pn VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum
+XPP1 pp d VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ minimum; order swapped on op's side: equal loads on d and ck
+XPP2 op ck pp VDD sg13_lv_pmos w=0.15u l=0.13u  $ minimum
 * --- NAND SR latch: on low sets q = 1, op low sets q = 0, both high (precharge) holds
-XL1a q on VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ NAND1 pull-up from on: drives q (buf_1 input + NAND2, ~5 fF)
-XL1b q qb VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ NAND1 pull-up, feedback
-XL1c q on l1 VSS sg13_lv_nmos w=0.5u l=0.13u      $ NAND1 stack: small, keeps the load on the sense node low
-XL1d l1 qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u    $ NAND1 stack
-XL2a qb op VDD VDD sg13_lv_pmos w=0.8u l=0.13u    $ NAND2 mirrors NAND1
-XL2b qb q VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ NAND2 pull-up, feedback
-XL2c qb op l2 VSS sg13_lv_nmos w=0.5u l=0.13u     $ NAND2 stack
-XL2d l2 q VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ NAND2 stack
-C1 on VSS 0.2f  $ wire estimate: sense node to latch (~3 um Metal1)
-C2 op VSS 0.2f  $ wire estimate: sense node to latch (~3 um Metal1)
-C3 cki VSS 0.2f $ wire estimate: cki to the tail and four precharge gates (~3 um)
-C4 dp VSS 0.1f  $ wire estimate: dp to M1 and the complement inverter (~1.5 um)
-C5 db VSS 0.1f  $ wire estimate: db to M2 (~1.5 um)
+XL1a q on VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND1 pull-up from on: drives q (buf_1 input + NAND2, ~5 fF)
+XL1b q qb VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND1 pull-up, feedback
+XL1c q on l1 VSS sg13_lv_nmos w=0.5u l=0.13u   $ NAND1 stack: small, keeps the load on the sense node low
+XL1d l1 qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NAND1 stack
+XL2a qb op VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ NAND2 mirrors NAND1
+XL2b qb q VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND2 pull-up, feedback
+XL2c qb op l2 VSS sg13_lv_nmos w=0.5u l=0.13u  $ NAND2 stack
+XL2d l2 q VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ NAND2 stack
+C1 on VSS 0.2f $ wire estimate: sense node to latch (~3 um Metal1)
+C2 op VSS 0.2f $ wire estimate: sense node to latch (~3 um Metal1)
+C3 t VSS 0.1f  $ wire estimate: pair sources to the two tail stacks (~1.5 um)
 .ends silvern_arbiter

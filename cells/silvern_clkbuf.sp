@@ -3,18 +3,20 @@
 * Ports: clk smp smp_b VDD VSS
 * Loads (silvern_vtc, both halves): smp ~8 fF (bootstrap X-node switches, steering NORs, wire),
 * smp_b ~12 fF (TG PMOS gates, bootstrap discharge switches, wire).
-* Operating point (tt, 1.2 V, 250 MHz, 30 ps input edges): clk->smp ~45 ps, smp/smp_b edges
-* ~25-30 ps (20-80 %) at those loads; dynamic power only, ~25 uW.
+* Operating point (tt, 1.2 V, 250 MHz, 30 ps input edges, benches/vtc.sp, schematic): clk->smp 75 ps
+* (ss 113, ff 52), smp edge 32 ps (20-80 %), smp_b ~one gate after smp; 47 uW (ff_cold 59 uW).
 .subckt silvern_clkbuf clk smp smp_b VDD VSS
 * stage 1: small, so the bench's clock sees ~2 fF; fan-out ~3 into stage 2
 XMP1 a clk VDD VDD sg13_lv_pmos w=3u l=0.13u     $ 2:1 P:N for a mid-rail threshold
 XMN1 a clk VSS VSS sg13_lv_nmos w=1.5u l=0.13u   $ input load ~6 fF on the 50-ohm clock
-* stage 2: drives smp (~8 fF) and stage 3 (~4 fF)
+* stage 2: drives smp (~8 fF); stage 1 drives it and stage 3a
 XMP2 smp a VDD VDD sg13_lv_pmos w=8u l=0.13u     $ fan-out ~3: smp edge ~25 ps into ~12 fF
 XMN2 smp a VSS VSS sg13_lv_nmos w=4u l=0.13u   $ 2:1 P:N, symmetric edges
-* stage 3: smp_b from smp, drives ~12 fF
-XMP3 smp_b smp VDD VDD sg13_lv_pmos w=6u l=0.13u   $ smp_b edge ~25 ps into ~12 fF
-XMN3 smp_b smp VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2:1 P:N, symmetric edges
+* stage 3: smp_b from a through its own two gates (not from smp), drives ~12 fF
+XMP3a c a VDD VDD sg13_lv_pmos w=3u l=0.13u   $ smp_b's own driver from a: smp_b lags smp by one gate, so smp_b's Miller dip (as its input falls) comes after smp's fall (R4)
+XMN3a c a VSS VSS sg13_lv_nmos w=1.5u l=0.13u   $ 2:1 P:N, fan-out ~3 into stage 3
+XMP3 smp_b c VDD VDD sg13_lv_pmos w=6u l=0.13u   $ smp_b edge ~25 ps into ~12 fF
+XMN3 smp_b c VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2:1 P:N, symmetric edges
 C1 a VSS 0.5f      $ wire estimate: stage 1 to stage 2, ~5 um
 C2 smp VSS 1f      $ wire estimate: buffer output stub, ~10 um
 C3 smp_b VSS 1f    $ wire estimate: buffer output stub, ~10 um

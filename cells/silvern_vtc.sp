@@ -1,135 +1,152 @@
 * silvern_vtc — voltage-to-time converter: two matched halves (reference, input).
 * Ports: vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
-* In sampling (smp high) each half's node follows its source through a CMOS transmission gate
-* whose NMOS gate is bootstrapped (constant Vgs ~ VDD on the switch, R4; the gate pull-down
-* cascode Mb3 still sees vin + Vt, see doc/failures.md). At conversion start (smp_b high) an
-* always-on, cascoded sink of 12 repeated units is steered into each node (R5); each node ramps
-* down until its own detector (wide NMOS vs long PMOS source, R6) fires, which steers its sink
-* back into a dummy drain at VDD. The reference crossing gives the rising start edge, the input
-* crossing the rising stop edge dt = C_node (vin - vref) / I_sink later. Both return low in
-* sampling (node above trip), so the lines and arbiters re-arm each cycle.
-* Operating point (tt, 1.2 V, iref 10 uA, benches/vtc.sp): sink 12 x 5.5 uA ~ 66 uA, node ~55 fF
-* (14 fF MIM + ~28 fF detector gate + junctions + 2 fF wire) -> 0.855 ps/mV; detector 50 uA,
-* switched off in sampling; static trip 0.37 V; node rests ~0.14 V (detector delay ~350 ps).
+* In sampling (smp high) each node follows its source through one wide PMOS switch (gate smp_b,
+* well on its source: no boost, no device pair above VDD, R16); a helper NMOS lifts the node from
+* its rest point to the trip early in sampling and turns off long before the end (R4). A dummy PMOS
+* on a one-gate-later phase takes back the switch's charge. At conversion start an always-on,
+* cascoded sink of 13 repeated units is steered into each node (R5) until its own detector fires
+* (wide NMOS against a switched PMOS current source from vbp_det, R6), then into a dummy drain at
+* VDD. The reference crossing gives the rising start edge, the input crossing the rising stop edge
+* dt = C_node (vin - vref) / I_sink later. Both outputs return low in sampling.
+* Operating point (tt, 1.2 V, 27 C, Iref 10 uA; benches/vtc.sp and benches/offset.sp, schematic):
+*   sink 13 x 5.5 uA (replica at 0.75 V drain; ~55 uA reach the node at sk ~0.18 V); node ~57 fF
+*   (5.7 fF MIM + ~22 fF detector gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF
+*   wire) -> 0.779 ps/mV; trip 0.423 V, headroom 174 mV; nref_start 0.597 V; err -1.96 mV (ss_cold
+*   -1.75 mV); detector ~56 uA, delay 300 ps from trip to start (above its 150 ps budget); vbn kick
+*   4.0 mV; 199.6 uW; stress_v 1.320 V at ff_cold (logic on vddq/vssq); offset sigma 11.3 mV (30
+*   samples, seed 1; 10.2 mV seed 2). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
 * The input half repeats the reference half line for line; only the source and output differ.
 .subckt silvern_vtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
 * ---------------- reference half: vref -> node nr -> start ----------------
-* sampling switch: CMOS TG, NMOS gate bootstrapped to vref + ~VDD while smp is high
-XMswr nr gr vref VSS sg13_lv_nmos w=1u l=0.13u     $ Vgs ~1.0 V at every input: ~1 kOhm, tau ~50 ps on 50 fF
-XMspr nr smp_b vref VDD sg13_lv_pmos w=1u l=0.13u  $ helps at 1.0 V input; same size as the NMOS so injections roughly cancel
-* bootstrap (clocked, not self-biased): Cb charged to VDD in conversion, put across gate-source in sampling
-XCbr tr br cap_cmim w=7u l=7u                  $ Cb ~74 fF, ~7x the gate-node load: Vgs ~0.9 VDD
-XMb1r br smp_b VSS VSS sg13_lv_nmos w=1u l=0.13u  $ bottom plate to VSS in conversion; recharges Cb in < 0.3 ns
-XMb2r tr gr VDD tr sg13_lv_pmos w=1u l=0.13u      $ top plate to VDD while g is low; well on the top plate (never below VDD - 0.1 V)
-XMb3r gr VDD yr VSS sg13_lv_nmos w=0.5u l=0.13u   $ cascode on the gate pull-down: Mb4 sees <= ~0.6 V; Mb3 itself sees Vds = vin + Vt (~1.6 V at 1.0 V in)
-XMb4r yr smp_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pull-down in conversion; small, the gate node is ~10 fF
-XMb5r gr xr tr tr sg13_lv_pmos w=1u l=0.13u       $ top plate to gate in sampling; well on the top plate
-XMb6r xr smp VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ holds Mb5 off in conversion
-XMb7r xr gr br VSS sg13_lv_nmos w=0.5u l=0.13u    $ keeps Mb5's gate on the bottom plate once g is high (Vsg(Mb5) = VDD)
-XMb8r xr smp br VSS sg13_lv_nmos w=0.5u l=0.13u   $ starts Mb5 at the sample edge
-XMb9r br gr vref VSS sg13_lv_nmos w=1u l=0.13u     $ bottom plate to the source in sampling
-* node: MIM plus the detector gate plus junctions; ~50 fF total (R1)
-XCnr nr VSS cap_cmim w=3.1u l=3.1u              $ MIM part of the node: sets the gain with the detector gate and junctions
-Cwnr nr VSS 2f                                    $ wire estimate: node, TG to detector, ~20 um
-* sink: 12 repeated units of the bias's sink unit (w=1u l=1u, 5 uA at vbn_vtc), always on (R5)
-XMk1r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 12
-XMk2r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 2 of 12
-XMk3r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 3 of 12
-XMk4r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 4 of 12
-XMk5r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 5 of 12
-XMk6r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 6 of 12
-XMk7r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 7 of 12
-XMk8r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 8 of 12
-XMk9r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 9 of 12
-XMk10r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 10 of 12
-XMk11r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 11 of 12
-XMk12r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 12 of 12
-XMcsr dsr vclamp skr VSS sg13_lv_nmos w=6u l=0.13u  $ cascode: holds the sink drains at ~0.18 V (vclamp - Vgs) whatever the node does (vbn kick, R5)
-Cwkr skr VSS 1f                                   $ wire estimate: sink drains to the cascode
+* sampling switch: one wide PMOS, well on its source (no body effect, no boost: R16), gate on smp_b.
+* No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
+XMspr nr smp_b vref vref sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV
+XMsdr nr smpd nr vref sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMshr nr hgr vref VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends
+XMh1pr hqr o1r vddq VDD sg13_lv_pmos w=1u l=0.13u    $ hg = NOR(o1, smp_b) from vddq (~0.1 V below VDD): the NOR's Miller overshoot stays below VDD (stress_v); o1 on the outer PMOS
+XMh2pr hgr smp_b hqr VDD sg13_lv_pmos w=1u l=0.13u $ series PMOS of the NOR
+XMh1nr hgr smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
+XMh2nr hgr o1r VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
+XChgr hgr VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
+* node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
+XCnr nr VSS cap_cmim w=1.9u l=1.9u                 $ MIM part of the node (~5.7 fF): trimmed with the wider switch so the gain stays 0.78 ps/mV at 13 units
+Cwnr nr VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
+* sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
+XMk1r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13
+XMk2r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 2 of 13
+XMk3r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 3 of 13
+XMk4r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 4 of 13
+XMk5r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 5 of 13
+XMk6r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 6 of 13
+XMk7r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 7 of 13
+XMk8r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 8 of 13
+XMk9r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 9 of 13
+XMk10r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 10 of 13
+XMk11r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 11 of 13
+XMk12r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 12 of 13
+XMk13r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 13 of 13
+XMcsr dsr vclamp skr VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ cascode: wide (low Vgs), so the sink drains sit ~0.25 V and the units stay saturated: its own Vt mismatch then does not reach the sink current (offset)
+Cwkr skr VSS 1f                                    $ wire estimate: sink drains to the cascode
 * steering: the sink is switched between the node (conversion, until the detector fires) and VDD
-XMenr nr enr dsr VSS sg13_lv_nmos w=1u l=0.13u    $ into the node: ~90 mV drop at 60 uA; small, its junction is part of the node
-XMdmr VDD enbr dsr VSS sg13_lv_nmos w=1u l=0.13u  $ dummy drain at VDD, same size: ds rests ~0.43 V, sink stays saturated
-XMclr VDD vclamp dsr VSS sg13_lv_nmos w=1u l=0.13u  $ clamp: takes over the sink once ds < ~0.3 V (after the trip), so cascode and sinks stay saturated in the overshoot
-Cwdr dsr VSS 1f                                   $ wire estimate: sink drains to the steering pair
-XMnr1pr pnr smp VDD VDD sg13_lv_pmos w=4u l=0.13u   $ en = NOR(smp, start): wide outer PMOS for a fast en rise at conversion start
-XMnr2pr enr start pnr VDD sg13_lv_pmos w=2u l=0.13u   $ half the outer PMOS: less load on start; en falls ~40 ps after start rises
-XMnr1nr enr smp VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
-XMnr2nr enr start VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small: start also drives the line
-XMebpr enbr enr VDD VDD sg13_lv_pmos w=1u l=0.13u   $ en_b = not en: dummy switch follows one gate later (make before break at start)
-XMebnr enbr enr VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 P:N
-* detector: wide NMOS against a long PMOS current source from vbp_det (R6), the source switched
-* off in sampling (the node is then far above trip and the current would be wasted). Static trip
-* (with i1) 0.37 V tt, 0.44 V ss_cold, 0.35 V ff_cold; delay from the trip to the edge ~350 ps tt.
-XMdr dnr nr VSS VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ 2 um2 for matching (sigma Vt ~2.8 mV); W/L 32: 50 uA at 0.41 V (0.49 ss_cold, 0.32 ff_hot); ~28 fF of the node
-XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=2.5u l=0.5u  $ 10x the bias's w=0.25u l=0.5u diode: 50 uA
-XMgr pgr smp VDD VDD sg13_lv_pmos w=1.5u l=0.13u   $ rail switch, off in sampling: ~30 mV drop at 50 uA, small load on smp
-XMi1pr o1r vbp_det VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ current-source load, 10 uA: i1 switches where its NMOS passes 10 uA
-XMi1nr o1r dnr VSS VSS sg13_lv_nmos w=1.5u l=0.25u $ l=0.25u: ~0.1 V lower Vt than l=0.13u, so i1 switches at dn ~0.45 V; small gate on dn
-XMfbr dnr o1r VDD VDD sg13_lv_pmos w=0.3u l=1u     $ weak regeneration (~8 uA) once o1 falls; off in sampling (o1 high)
-XMi2pr start o1r VDD VDD sg13_lv_pmos w=1.5u l=0.13u  $ drives the line's dummy stage 0 and the NOR (~8 fF), ~30 ps rising edge
-XMi2nr start o1r VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ returns start low in sampling; small, o1 is slow to rise
-Cwor start VSS 2f                                   $ wire estimate: output to the line, ~20 um
-* ---------------- input half: vin -> node ni -> stop ----------------
-* sampling switch: CMOS TG, NMOS gate bootstrapped to vin + ~VDD while smp is high
-XMswi ni gi vin VSS sg13_lv_nmos w=1u l=0.13u     $ Vgs ~1.0 V at every input: ~1 kOhm, tau ~50 ps on 50 fF
-XMspi ni smp_b vin VDD sg13_lv_pmos w=1u l=0.13u  $ helps at 1.0 V input; same size as the NMOS so injections roughly cancel
-* bootstrap (clocked, not self-biased): Cb charged to VDD in conversion, put across gate-source in sampling
-XCbi ti bi cap_cmim w=7u l=7u                  $ Cb ~74 fF, ~7x the gate-node load: Vgs ~0.9 VDD
-XMb1i bi smp_b VSS VSS sg13_lv_nmos w=1u l=0.13u  $ bottom plate to VSS in conversion; recharges Cb in < 0.3 ns
-XMb2i ti gi VDD ti sg13_lv_pmos w=1u l=0.13u      $ top plate to VDD while g is low; well on the top plate (never below VDD - 0.1 V)
-XMb3i gi VDD yi VSS sg13_lv_nmos w=0.5u l=0.13u   $ cascode on the gate pull-down: Mb4 sees <= ~0.6 V; Mb3 itself sees Vds = vin + Vt (~1.6 V at 1.0 V in)
-XMb4i yi smp_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pull-down in conversion; small, the gate node is ~10 fF
-XMb5i gi xi ti ti sg13_lv_pmos w=1u l=0.13u       $ top plate to gate in sampling; well on the top plate
-XMb6i xi smp VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ holds Mb5 off in conversion
-XMb7i xi gi bi VSS sg13_lv_nmos w=0.5u l=0.13u    $ keeps Mb5's gate on the bottom plate once g is high (Vsg(Mb5) = VDD)
-XMb8i xi smp bi VSS sg13_lv_nmos w=0.5u l=0.13u   $ starts Mb5 at the sample edge
-XMb9i bi gi vin VSS sg13_lv_nmos w=1u l=0.13u     $ bottom plate to the source in sampling
-* node: MIM plus the detector gate plus junctions; ~50 fF total (R1)
-XCni ni VSS cap_cmim w=3.1u l=3.1u              $ MIM part of the node: sets the gain with the detector gate and junctions
-Cwni ni VSS 2f                                    $ wire estimate: node, TG to detector, ~20 um
-* sink: 12 repeated units of the bias's sink unit (w=1u l=1u, 5 uA at vbn_vtc), always on (R5)
-XMk1i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 12
-XMk2i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 2 of 12
-XMk3i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 3 of 12
-XMk4i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 4 of 12
-XMk5i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 5 of 12
-XMk6i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 6 of 12
-XMk7i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 7 of 12
-XMk8i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 8 of 12
-XMk9i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 9 of 12
-XMk10i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 10 of 12
-XMk11i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 11 of 12
-XMk12i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 12 of 12
-XMcsi dsi vclamp ski VSS sg13_lv_nmos w=6u l=0.13u  $ cascode: holds the sink drains at ~0.18 V (vclamp - Vgs) whatever the node does (vbn kick, R5)
-Cwki ski VSS 1f                                   $ wire estimate: sink drains to the cascode
+XMenr nr enr dsr VSS sg13_lv_nmos w=2u l=0.13u     $ into the node: 2u so en from vddq (~1.1 V at tt) still passes the sink with a small drop; its junction is part of the node
+XMdmr VDD enbr dsr VSS sg13_lv_nmos w=1u l=0.13u   $ dummy drain at VDD, same size: ds rests ~0.43 V, sink stays saturated
+XMclr VDD vclamp dsr VSS sg13_lv_nmos w=2u l=0.13u $ clamp: takes the sink once ds falls below ~0.3 V (after the trip), so cascode and sinks stay saturated (vbn kick, R5) and the node stops sooner
+Cwdr dsr VSS 1f                                    $ wire estimate: sink drains to the steering pair
+XMe1pr per o2r vddq VDD sg13_lv_pmos w=2u l=0.13u    $ en = NOR(o2, smpd) from vddq: o2's rising edge couples into pe and through the inner PMOS into en; vddq keeps that overshoot below VDD (stress_v)
+XMe2pr enr smpd per VDD sg13_lv_pmos w=2u l=0.13u  $ inner PMOS on smpd: en rises only once the dummy has taken back the switch's charge
+XMe1nr enr smpd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
+XMe2nr enr o2r VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ pulls en down after o2 rises; small, so its Cgd overshoot on en stays inside the rails
+XMebpr enbr enr vddq VDD sg13_lv_pmos w=0.6u l=0.13u  $ en_b = not en from vddq: its Miller overshoot as en rises stays below VDD; dummy switch follows one gate later
+XMebnr enbr enr vssq VSS sg13_lv_nmos w=0.3u l=0.13u $ to vssq (~30 mV): its Miller undershoot as en falls stays above VSS (VDD to en_b on the dummy drain, stress_v)
+XCer enr VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on en: keeps the Miller overshoot of the NOR (o2 rising) inside the rails (stress_v, R16)
+XCebr enbr VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for the inverter's undershoot as en rises
+* detector (R6, R17): wide NMOS on the node against a switched PMOS current source from vbp_det
+* (~56 uA at tt), then two small inverters. The source is off in
+* sampling (the node is far above trip: the current would be wasted) and once the node is below trip
+* the NMOS is off, so the detector draws current only from conversion start to its own trip.
+XMdr dnr nr VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
+XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=2.8u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
+XMgr pgr smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~40 mV drop at 56 uA, small load on smp
+XMfbr dnr o1r pgr VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
+XMi1pr o1r dnr VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)
+XMi1nr o1r dnr VSS VSS sg13_lv_nmos w=1.5u l=0.18u  $ pulls o1 down as dn passes ~0.5 V; 0.27 um2 (sigma Vt 7.5 mV over dn's ~5 mV/ps: ~1.5 ps of skew)
+XMi2pr start o1r VDD VDD sg13_lv_pmos w=2u l=0.13u    $ output driver: line's dummy stage 0 (~8 fF) plus wire, ~40 ps from o1 to start at tt
+XMi2nr start o1r VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ returns start low in sampling
+XMo2pr o2r o1r VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ private copy of start for the steering NOR, so start carries only the line's load
+XMo2nr o2r o1r VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ small: o1 stays light
+Cwor start VSS 2f                                    $ wire estimate: output to the line, ~20 um
+* ---------------- input half: vin -> node ni -> stop (line for line the reference half) ----------------
+* sampling switch: one wide PMOS, well on its source (no body effect, no boost: R16), gate on smp_b.
+* No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
+XMspi ni smp_b vin vin sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV
+XMsdi ni smpd ni vin sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMshi ni hgi vin VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends
+XMh1pi hqi o1i vddq VDD sg13_lv_pmos w=1u l=0.13u    $ hg = NOR(o1, smp_b) from vddq (~0.1 V below VDD): the NOR's Miller overshoot stays below VDD (stress_v); o1 on the outer PMOS
+XMh2pi hgi smp_b hqi VDD sg13_lv_pmos w=1u l=0.13u $ series PMOS of the NOR
+XMh1ni hgi smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
+XMh2ni hgi o1i VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
+XChgi hgi VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
+* node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
+XCni ni VSS cap_cmim w=1.9u l=1.9u                 $ MIM part of the node (~5.7 fF): trimmed with the wider switch so the gain stays 0.78 ps/mV at 13 units
+Cwni ni VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
+* sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
+XMk1i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13
+XMk2i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 2 of 13
+XMk3i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 3 of 13
+XMk4i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 4 of 13
+XMk5i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 5 of 13
+XMk6i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 6 of 13
+XMk7i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 7 of 13
+XMk8i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 8 of 13
+XMk9i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 9 of 13
+XMk10i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 10 of 13
+XMk11i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 11 of 13
+XMk12i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 12 of 13
+XMk13i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 13 of 13
+XMcsi dsi vclamp ski VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ cascode: wide (low Vgs), so the sink drains sit ~0.25 V and the units stay saturated: its own Vt mismatch then does not reach the sink current (offset)
+Cwki ski VSS 1f                                    $ wire estimate: sink drains to the cascode
 * steering: the sink is switched between the node (conversion, until the detector fires) and VDD
-XMeni ni eni dsi VSS sg13_lv_nmos w=1u l=0.13u    $ into the node: ~90 mV drop at 60 uA; small, its junction is part of the node
-XMdmi VDD enbi dsi VSS sg13_lv_nmos w=1u l=0.13u  $ dummy drain at VDD, same size: ds rests ~0.43 V, sink stays saturated
-XMcli VDD vclamp dsi VSS sg13_lv_nmos w=1u l=0.13u  $ clamp: takes over the sink once ds < ~0.3 V (after the trip), so cascode and sinks stay saturated in the overshoot
-Cwdi dsi VSS 1f                                   $ wire estimate: sink drains to the steering pair
-XMnr1pi pni smp VDD VDD sg13_lv_pmos w=4u l=0.13u   $ en = NOR(smp, stop): wide outer PMOS for a fast en rise at conversion start
-XMnr2pi eni stop pni VDD sg13_lv_pmos w=2u l=0.13u   $ half the outer PMOS: less load on stop; en falls ~40 ps after stop rises
-XMnr1ni eni smp VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
-XMnr2ni eni stop VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small: stop also drives the line
-XMebpi enbi eni VDD VDD sg13_lv_pmos w=1u l=0.13u   $ en_b = not en: dummy switch follows one gate later (make before break at start)
-XMebni enbi eni VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 P:N
-* detector: wide NMOS against a long PMOS current source from vbp_det (R6), the source switched
-* off in sampling (the node is then far above trip and the current would be wasted). Static trip
-* (with i1) 0.37 V tt, 0.44 V ss_cold, 0.35 V ff_cold; delay from the trip to the edge ~350 ps tt.
-XMdi dni ni VSS VSS sg13_lv_nmos w=8u l=0.25u ng=2 $ 2 um2 for matching (sigma Vt ~2.8 mV); W/L 32: 50 uA at 0.41 V (0.49 ss_cold, 0.32 ff_hot); ~28 fF of the node
-XMpui dni vbp_det pgi VDD sg13_lv_pmos w=2.5u l=0.5u  $ 10x the bias's w=0.25u l=0.5u diode: 50 uA
-XMgi pgi smp VDD VDD sg13_lv_pmos w=1.5u l=0.13u   $ rail switch, off in sampling: ~30 mV drop at 50 uA, small load on smp
-XMi1pi o1i vbp_det VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ current-source load, 10 uA: i1 switches where its NMOS passes 10 uA
-XMi1ni o1i dni VSS VSS sg13_lv_nmos w=1.5u l=0.25u $ l=0.25u: ~0.1 V lower Vt than l=0.13u, so i1 switches at dn ~0.45 V; small gate on dn
-XMfbi dni o1i VDD VDD sg13_lv_pmos w=0.3u l=1u     $ weak regeneration (~8 uA) once o1 falls; off in sampling (o1 high)
-XMi2pi stop o1i VDD VDD sg13_lv_pmos w=1.5u l=0.13u  $ drives the line's dummy stage 0 and the NOR (~8 fF), ~30 ps rising edge
-XMi2ni stop o1i VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ returns stop low in sampling; small, o1 is slow to rise
-Cwoi stop VSS 2f                                   $ wire estimate: output to the line, ~20 um
+XMeni ni eni dsi VSS sg13_lv_nmos w=2u l=0.13u     $ into the node: 2u so en from vddq (~1.1 V at tt) still passes the sink with a small drop; its junction is part of the node
+XMdmi VDD enbi dsi VSS sg13_lv_nmos w=1u l=0.13u   $ dummy drain at VDD, same size: ds rests ~0.43 V, sink stays saturated
+XMcli VDD vclamp dsi VSS sg13_lv_nmos w=2u l=0.13u $ clamp: takes the sink once ds falls below ~0.3 V (after the trip), so cascode and sinks stay saturated (vbn kick, R5) and the node stops sooner
+Cwdi dsi VSS 1f                                    $ wire estimate: sink drains to the steering pair
+XMe1pi pei o2i vddq VDD sg13_lv_pmos w=2u l=0.13u    $ en = NOR(o2, smpd) from vddq: o2's rising edge couples into pe and through the inner PMOS into en; vddq keeps that overshoot below VDD (stress_v)
+XMe2pi eni smpd pei VDD sg13_lv_pmos w=2u l=0.13u  $ inner PMOS on smpd: en rises only once the dummy has taken back the switch's charge
+XMe1ni eni smpd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
+XMe2ni eni o2i VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ pulls en down after o2 rises; small, so its Cgd overshoot on en stays inside the rails
+XMebpi enbi eni vddq VDD sg13_lv_pmos w=0.6u l=0.13u  $ en_b = not en from vddq: its Miller overshoot as en rises stays below VDD; dummy switch follows one gate later
+XMebni enbi eni vssq VSS sg13_lv_nmos w=0.3u l=0.13u $ to vssq (~30 mV): its Miller undershoot as en falls stays above VSS (VDD to en_b on the dummy drain, stress_v)
+XCei eni VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on en: keeps the Miller overshoot of the NOR (o2 rising) inside the rails (stress_v, R16)
+XCebi enbi VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for the inverter's undershoot as en rises
+* detector (R6, R17): wide NMOS on the node against a switched PMOS current source from vbp_det
+* (~56 uA at tt), then two small inverters. The source is off in
+* sampling (the node is far above trip: the current would be wasted) and once the node is below trip
+* the NMOS is off, so the detector draws current only from conversion start to its own trip.
+XMdi dni ni VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
+XMpui dni vbp_det pgi VDD sg13_lv_pmos w=2.8u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
+XMgi pgi smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~40 mV drop at 56 uA, small load on smp
+XMfbi dni o1i pgi VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
+XMi1pi o1i dni VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)
+XMi1ni o1i dni VSS VSS sg13_lv_nmos w=1.5u l=0.18u  $ pulls o1 down as dn passes ~0.5 V; 0.27 um2 (sigma Vt 7.5 mV over dn's ~5 mV/ps: ~1.5 ps of skew)
+XMi2pi stop o1i VDD VDD sg13_lv_pmos w=2u l=0.13u    $ output driver: line's dummy stage 0 (~8 fF) plus wire, ~40 ps from o1 to stop at tt
+XMi2ni stop o1i VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ returns stop low in sampling
+XMo2pi o2i o1i VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ private copy of stop for the steering NOR, so stop carries only the line's load
+XMo2ni o2i o1i VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ small: o1 stays light
+Cwoi stop VSS 2f                                    $ wire estimate: output to the line, ~20 um
 * ---------------- shared ----------------
-* clamp and cascode bias for both halves: 5 uA from vbp_det into a long, narrow NMOS diode
+* cascode and clamp bias for both halves: 5 uA from vbp_det into a long, narrow NMOS diode
 XMcb1 vclamp vbp_det VDD VDD sg13_lv_pmos w=0.25u l=0.5u $ copy of the bias's detector diode: 5 uA
-XMcb2 vclamp vclamp VSS VSS sg13_lv_nmos w=0.3u l=3u      $ long, narrow diode: vclamp ~0.74 V tt (0.67 V ff_cold); sinks' drains at ~0.18 V
+XMcb2 vclamp vclamp VSS VSS sg13_lv_nmos w=0.3u l=3u      $ long, narrow diode: vclamp ~0.74 V tt; sink drains ~0.25 V
 XCcb vclamp VSS cap_cmim w=8u l=8u                      $ ~96 fF: holds vclamp through the cascode and clamp edges
+XMdp smpd smp_b VDD VDD sg13_lv_pmos w=2u l=0.13u $ smpd = not smp_b: the dummies' gate falls one gate after the switches' gate rises
+XMdn smpd smp_b VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives two dummy gates and the two steering NORs (~12 fF)
 Cws smp VSS 3f     $ wire estimate: smp to both halves, ~30 um
 Cwsb smp_b VSS 3f  $ wire estimate: smp_b to both halves, ~30 um
+* quiet logic rails for the nodes that drive gates of listed NMOS devices (en, en_b, hg): their Miller
+* overshoot (~40-70 mV at ff_cold) stays inside the rails because the rails sit inside VDD/VSS (R16)
+XRq VDD vddq VSS rppd w=0.5u l=10u                 $ ~8 kOhm: the logic's switching current (~10 uA) drops vddq to 1.10 V tt / 1.22 V ff_cold
+XMqb vddq vclamp VSS VSS sg13_lv_nmos w=0.15u l=3u  $ ~2 uA bleed: holds vddq below VDD from power-up, before the logic switches (start-up overshoot of en_b)
+XCq vddq VSS cap_cmim w=15u l=15u                  $ ~0.34 pF: vddq ripple small against the ~10 fF it charges an edge
+XRqs vssq VSS VSS rppd w=0.5u l=20u                $ ~16 kOhm: en_b's pull-down current lifts vssq ~30 mV
+XCqs vssq VSS cap_cmim w=10u l=10u                 $ ~0.15 pF: holds vssq through en_b's falling edges
 .ends silvern_vtc

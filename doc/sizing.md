@@ -1,6 +1,215 @@
-# Hand sizing
+# silvern — hand sizing
+
+Each block sized by hand before it was simulated: loads, currents, areas, power, each figure
+with its equation; the simulated figures (schematic, with the command that made each) beside
+them. The power sum of the whole slice (review item R19) is the last section.
+
+## Delay stage and line bias
+
+Block: `cells/silvern_dstage.sp` (one stage, the same cell in both lines), the slow taps' MIMs
+(typed by `cells/gen_vernier.py` into `cells/silvern_vernier.sp`) and the line section of
+`cells/silvern_bias.sp`. Operating point: tt, 1.2 V, 27 C, Iref 10 uA. Second attempt: both lines
+at ONE current, the LSB from a capacitance difference (architecture: "a capacitance difference at
+one current meets the same figures"). Hand figures first, each with its equation; simulated
+figures (schematic) beside them with their commands.
+
+### Principle
+
+    t1 = t0 + (C_L + dC) V_sw / I      t2 = t0 + C_L V_sw / I      LSB = t1 - t2 = dC V_sw / I
+
+t0 and C_L cancel as before; now the bias current is common too, so a bias error eps_b moves the
+LSB by eps_b * LSB (~0.5 ps at 3 %), not each line's whole stage delay (the first attempt's
+separate one-finger diodes gave sigma(t1 - t2) = 96 ps this way).
+
+### Devices
+
+| device | size | role |
+|---|---|---|
+| XMN1s | 1.8u / 0.13u | NMOS switch of inverter 1 (measured edge: mid falling), at the output |
+| XMN1t | 6 x (1u / 0.4u), 2.4 um2 | NMOS starve at the rail, gate vbn |
+| XMP2s | 2.7u / 0.13u | PMOS switch of inverter 2 (measured edge: out rising), at the output |
+| XMP2t | 6 x (1u / 0.26u), 1.56 um2 | PMOS starve at the rail, gate vbp |
+| XMP1r, XMN2r | 0.75u, 0.5u / 0.13u | reset edge, plain (unstarved) |
+| dC (slow taps 1..16) | cap_cmim 1.45u x 1.45u | ~3.4 fF: 2.1 um2 x 1.5 fF/um2 + 5.8 um x 0.04 fF/um edge |
+| line diodes | 4-unit series stacks of the starve units | NMOS 1u/0.4u x 4, PMOS 1u/0.26u x 4, 6.25 uA each |
+
+Starve at the rail, switch at the output: the starve device's gate area lies between two DC
+nodes, so matching area costs no switched capacitance (at the output its Cgs sits on the inner
+node, which the first attempt had to empty: ~80 ps an inverter). R3's condition C_vr <= 0.2 C_L
+is not met (below); with one current the charge share is common to both lines and cancels in
+t1 - t2, which is what R3 protects.
+
+Currents: I = 6 fingers / (1/4 of a unit) = 24 x 6.25 uA = 150 uA (DC mirror value). Bias line
+section: 5 uA (master) + 6.25 + 6.25 = 17.5 uA -> 21 uW (hand; not simulated apart); with the VTC
+section's 15 uA the bias block draws 32.5 uA, 39 uW (hand).
+
+### C of each node (estimates: gate ~1.5 fF/um at L = 0.13u incl. overlaps, drain ~0.6 fF/um)
+
+    C_mid = XMN1s drain 1.1 + XMP1r drain 0.5 + XMP2s gate 4.1 + XMN2r gate 0.75 + wire 0.3 = 6.7 fF
+    C_out = XMP2s drain 1.6 + XMN2r drain 0.3 + next XMN1s gate 2.7 + next XMP1r gate 1.1
+          + arbiter input 1.5 + tap wire 1.0 + stage wire 0.5 = 8.7 fF (fast tap), + dC 3.4 = 12.1 fF (slow)
+    C_n1  = XMN1t drain ~2 + overlap ~1.8 + XMN1s source 1.1 + wire 0.2 ~ 5 fF  (0.75 C_mid: R3's 0.2 not met)
+
+### Delays, LSB (V_sw = 0.6 V)
+
+    current part t = C V_sw / I at 150 uA: mid 27 ps + out 35 ps = 62 ps; t0 ~ 2 x 15 ps -> t2 ~ 92 ps
+    LSB = dC V_sw / I = 3.4 fF x 0.6 V / 150 uA = 13.6 ps
+
+Simulated (`signoff sim signoff/silvern.toml lsb --corner tt,ss_hot,ss_cold,ff_cold -j 2`, schematic):
+
+| corner | LSB ps | t1 ps | t2 ps | iref_exponent | end dev t1 / t2 % | array power uW | ones |
+|---|---|---|---|---|---|---|---|
+| tt | 17.63 | 115.5 | 97.8 | -0.49 | 5.5 / 3.1 | 559 | 15 |
+| ss_hot | 25.62 | 160.2 | 134.6 | -0.52 | 7.6 / 3.9 | 440 | 15 |
+| ss_cold | 26.44 | 162.9 | 136.4 | -0.58 | 8.9 / 4.6 | 442 | 15 |
+| ff_cold | 13.07 | 89.7 | 76.6 | -0.61 | 3.4 / 1.4 | 702 | 15 |
+
+The hand LSB errs low by 1.3x at tt: the edge current at the trip is ~115 uA, not 150 uA, because
+the switches, not the starve devices, limit the edge there. The stage bench reads the starve
+devices' Vds at the trip: NMOS n1 = 0.12-0.13 V against vdsat 0.25 V, PMOS VDD - p2 = 0.25-0.29 V
+against 0.33-0.37 V (sat_margin_n_mv -142..-108, sat_margin_p_mv -115..-34 at tt, 30 samples; ss_cold
+-141..-129 / -157..-144, 2 samples): in triode at the trip. The input of each inverter is still
+ramping when its output crosses VDD/2, so the switch drop is 0.3-0.45 V. The stage is part logic:
+iref_exponent -0.49..-0.61 (target -1.1..-0.9, missed) and the LSB spreads 2.0x from ff_cold to
+ss_cold (logic speed), so ff_cold sits at 13.07 ps, below the 13.5 ps target (the locked row's
+12 ps holds). The speed and mismatch rows forced this: 4 fingers (100 uA) with 1.5u/2.25u
+switches gave 125 / 105 ps a stage; the starve devices saturate only when the switch is strong
+against the starve current, which costs the previous node's C (2.25u/3.4u switches: t1 128 ps).
+
+Bias drift over a conversion (lsb bench, vbn_s/vbp_s at 13 ns against 1 ns): below 0.5 mV at
+every corner.
+
+### Mismatch
+
+    per stage: switch Vt over the input slope (NMOS 1.8u/0.13u: sigma_Vt = 3.9/sqrt(0.234) = 8 mV,
+    tap slope ~ 10 mV/ps -> ~0.8 ps), starve current (NMOS 2.4 um2: 2.5 mV, PMOS 1.56 um2: 1.8 mV),
+    reset devices' fight (0.5u NMOS: 15 mV); sigma(t1 - t2) = sqrt(2) x sigma(stage)
+
+A scratch split on an earlier size set (switches 1.5u/2.25u, 100 uA; mismatch turned off with
+mm_ok=0 on all stage devices but one group, 8 seeds, build/scratch): switches alone 1.87 ps,
+starve devices alone 1.28 ps, reset devices alone 0.81 ps (each with the bias and arbiters
+drawn): the switches dominate. Simulated, final sizes
+(`signoff sim signoff/silvern.toml stage --corner tt --samples 30 -j 2`, schematic):
+sigma(t1 - t2) = 2.11 ps (dt 13.96..22.21 ps, mean 18.4), against 2.5 ps locked, 1.5 ps plan.
+t1 (stage 8) 109.8..124.8 ps, mean 116.2; t2 91.2..102.7 ps, mean 97.7 (the bias error moves
+both lines together: sigma(t1) 3.7 ps, sigma(t1 - t2) 2.1 ps).
+
+### Power: N C VDD^2 f (0.36 uW per fF at 1.2 V, 250 MHz)
+
+    34 x (6.7 + 8.7) fF + 16 x 3.4 fF = 578 fF -> 208 uW (hand), plus crowbar while each reset
+    device fights its switch on the input ramp
+
+Simulated: line_power_uw = 284.2..285.5 uW at tt (stage bench, 30 samples; the line stages on
+their own supply, scaled from 20 stages to 34), 226.5 uW at ss_cold (2 samples). The whole array
+with arbiters (lsb bench power_vernier_uw): 559 uW at tt.
+
+### Supply: S(1.32 V)/S(1.08 V) ~ LSB(1.08 V)/LSB(1.32 V)
+
+`signoff sim signoff/silvern.toml lsb --corner ss_cold,ff_cold --at vdd=1.08,1.32 -j 2` (schematic):
+ss_cold LSB 26.44 ps (1.08 V) / 20.14 ps (1.32 V), ratio 1.31; ff_cold 15.40 / 13.07 ps, ratio 1.18
+(target >= 0.82: met). The LSB falls with VDD (the edge current at the trip is switch-limited,
+logic speed), where the equation alone (V_sw ~ VDD/2 at a fixed current) would make it rise. The
+span then rises with VDD by up to 1.31x at ss: the lowest span moves to 1.08 V at ss (LSB 26.4 ps),
+which doc/crossings.md (R21) should take up. iref_exponent -0.58 / -0.54 (ss 1.08 / 1.32 V),
+-0.48 / -0.61 (ff). All 15 q read 1 in every run.
+
+### Earlier attempts (cause, fix)
+
+- Separate one-finger diode replicas per line (first attempt): sigma(t1 - t2) 96 ps, since a
+  line's bias error scales its whole stage delay. Fix: one current, dC on the slow taps.
+- Starve at the output (first attempt): the inner node holds the starve device's Cgs and rests at
+  vbn - Vt; t ~330 ps a stage. Fix: starve at the rail, switch at the output.
+- Small plain reset devices (0.3u/0.2u; 0.6u/0.4u beside 2.25u/3.4u switches): the reset edge
+  took ~350 ps a stage at ss_cold against the switch's fight, tap 7 was still high when the next
+  conversion came (stage bench measures failed). Fix: 0.75u/0.5u with 1.8u/2.7u switches.
 
 ## Arbiter
+
+The cell is `cells/silvern_arbiter.sp` (second pass). It is a StrongARM whose input pair sees
+the two taps themselves: M1's gate is d, M2's gate is ck. Its tail is two swapped series stacks
+(d over ck, ck over d), so it conducts only once both taps are high, and the series precharge
+PMOS hold on and op high while both taps are low. If d leads ck by dt, d is higher by about
+slope x dt all through the overlap of the two ramps, and on falls first. There are no buffers:
+in the first pass (commit 9bae41d, kept below) d went through six inverters and ck through two
+before the sampler, and each inverter's delay mismatch became offset one for one. A NAND SR
+latch holds q, as before. M3 (1.0u) is wider than M4 (0.6u): this is the setup trim of the mean.
+Figures: tt, 1.2 V, 27 C, Iref 10 uA, taps from the present line pieces (benches/arbiter.sp,
+silvern_dstage nst=4/6).
+
+### Hand sums (second pass)
+
+- **Pin load.** Each tap drives one input device, 1.0/0.2: 0.2 um² x ~11.5 fF/um² ≈ 2.3 fF in
+  inversion, less while it is below threshold. It also drives two tail gates, 2 x 0.6/0.13:
+  0.16 um², ≈ 1.8 fF. Add two precharge PMOS of 0.15/0.13, ≈ 0.4 fF with overlap.
+  The hand total is **≈ 4.5 fF**. d and ck carry the same devices, with the stack order mirrored.
+- **Offset sigma.** To first order, only the pair counts. σVt = 3.9/sqrt(0.2) = 8.7 mV, so the
+  pair's σΔVt is 12.3 mV. Over the mean tap slope (8.2 and 10.0 mV/ps, so ≈ 9.1) that gives
+  **≈ 1.35 ps**. The tail is common to both sides, so its mismatch is common-mode.
+  The cross-coupled pairs enter divided by the pair's gain, and that gain is small while the inputs
+  still move. They were not in the hand sum, and the runs show that they are not small (below).
+- **Resolution.** The first pass's ck -> cki delay (~80 ps of buffer) is gone. The tail starts
+  below mid-rail, once both taps pass about one Vt above the stack. After that the time is
+  regeneration plus the NAND latch (~50-60 ps into ~5 fF), from a start that is small at a tie.
+  No tau sum was redone. The simulated figure is below.
+- **Power (switched C per conversion).** On or op is ≈ 3 fF (one falls). x1, x2, t, ta, tb and the
+  precharge mid nodes are ≈ 3-4 fF. That is ≈ 6-7 fF, or **≈ 2.5 uW** at 0.36 uW/fF. The latch
+  moving adds q, qb and two buf_1 inputs, ≈ 10 fF, or ≈ +3.6 uW. There are no buffers on the slow
+  taps, so no crowbar current.
+
+### Simulated (schematic), second pass
+
+| figure | hand | simulated | command |
+|---|---|---|---|
+| offset over 30 samples, mean / sigma, ps (tt) | ≈ 0 (trimmed) / ≈ 1.35 | **+4.38 / 2.26** over 30 (range +0.66 to +8.76). Sample 19 lost one transient (timestep too small at 7 ns), so signoff marks the row not measured. Over the 29 clean samples: +4.29 / 2.25 | `signoff sim signoff/silvern.toml arbiter --corner tt --samples 30 -j 2` |
+| resolve_ps at a 1 ps tie, over the 30 samples (tt) | - | 275.0-303.8 | as above |
+| offset, nominal, ps | ≈ 0 | +4.25 tt · +3.62 ss_cold · +4.89 ff_cold | `signoff sim signoff/silvern.toml arbiter --corner tt --samples 0 -j 2`; `... --corner ss_cold,ff_cold --samples 0 -j 2` |
+| resolve_ps at a 1 ps tie, nominal | ≤ 200 (target) | 292.2 tt · 679.3 ss_cold · 183.1 ff_cold | as above |
+| arbiter supply power, latch holding / moving, uW | ≈ 2.5 / ≈ 6 | 3.60 / 7.45 tt · 2.65 / 5.43 ss_cold · 4.53 / 9.44 ff_cold | arb_power_hold_uw, arb_power_flip_uw of the runs above |
+| input C, d / ck, fF; tap slope 20-80 %, d / ck, mV/ps | ≈ 4.5 each | 4.77 / 4.82 fF; 8.26 / 10.04 mV/ps | scratch deck (build/scratch/mkcin.sh): charge through 0 V ammeters at the pins over one rising edge / 1.2 V, tt nominal |
+| ck pin to on (q = 1 side), ck pin to q, at the 1 ps tie, ps | - | at a pin skew of offset + 1.2 ps: on falls (VDD/2) 163 ps after ck, q 281 ps after ck. At a 66 ps lead: on 93 ps, q 155 ps | scratch deck of the bench circuit at one fixed skew (build/scratch/mkfix.sh), tt nominal |
+
+Scratch runs of the bench deck (build/scratch, ngspice -b, seeds 1-8 with `mos_tt_mismatch`,
+the same seeds as signoff's samples 1-8) compared the variants. The first two rows are before the
+M3 trim:
+
+| variant | pin C, fF | sigma over 8 seeds, ps | mean, ps | resolve_ps |
+|---|---|---|---|---|
+| pair 1.0/0.2, M3 = M4 0.6, M5 = M6 0.4 | 4.77 / 4.83 | 2.15 | +8.07 | 281-292 |
+| pair 2.0/0.2, M3 = M4 1.0, M5 = M6 0.6 | 7.34 / 7.41 | 1.80 | +8.65 | 303-312 |
+| pair 1.0/0.2, M3 1.0 / M4 0.6 (the cell), nominal only | - | - | +4.40 nominal | 294.5 |
+
+- Doubling the pair's area took the pair's term from 1.35 to 0.95 ps by hand.
+- The sigma itself moved only from 2.15 to 1.80 ps. Outside the pair this leaves ≈ 1.5-1.7 ps rss.
+- That rest is most likely the cross-coupled devices (M3/M4 at 0.6/0.13 is 14 mV each, M5/M6 9.6 mV):
+  the decision is taken while the inputs still move, so the pair's gain ahead of them is small.
+- This was not split by device group (no time). It is the next run to make, with `mm_ok=0` per
+  group as in the first pass.
+- The larger variant was not taken: it pays +2.5 fF a tap (the tap slope falls from 8.2 to 7.9 mV/ps),
+  it is 20 ps slower, and it gains only 0.35 ps.
+
+### What is not met, and what to try next
+
+- Offset sigma: 2.26 ps over 30 samples at tt (first pass 3.29 ps) against 1.0 ps.
+  - Next: split the mismatch by device group.
+  - If the cross-coupled pairs dominate, give them area (M3/M4 at L 0.2-0.26). Alternatively,
+    delay their action behind a short integration phase, with on/op precharge held a few ps
+    longer so that the pair alone builds the first difference.
+  - A PMOS input pair would cut the pair term in half for the same area (A_Vt 2.2 against
+    3.9 mV·um). It needs an active-low tail, though, and it moves the sense nodes to the
+    other polarity.
+- resolve_ps is 292.2 ps at tt (target 200) and 679 ps at ss_cold. It meets the target only at
+  ff_cold.
+  - The tail is two series stacks of 0.6u, and it starts below mid-rail.
+  - The fixed-skew runs split it: at a tie, ck -> on takes 163 ps, and on -> q takes a further
+    118 ps. The NAND latch, driven by a slowly falling on into its buf_1 load, costs as much as
+    the sense amplifier. Even a 66 ps lead needs 62 ps from on to q.
+  - Next: a sharp stage between on/op and the latch (a small inverter each, or a set-dominant
+    latch with small input gates), then a stronger tail and a lighter sense node.
+- Tap load: 4.8 fF against ~4. By hand the two tail gates are ~40 % of it. A smaller tail
+  would save load, at a cost in speed.
+
+### First pass (commit 9bae41d), kept for its analysis
+
 
 The cell is `cells/silvern_arbiter.sp`. It is a sense-amplifier flip-flop. ck goes through two
 inverters to cki, which clocks the StrongARM's tail and precharge. d goes through the same first
@@ -15,7 +224,7 @@ Kit facts used here come from the model files under `$PDK_ROOT/ihp-sg13g2/libs.t
   physical, or roughly 11–12 fF/um² in inversion.
 - At 1.2 V and 250 MHz, each fF that switches once per conversion costs 0.36 uW.
 
-### Input load per pin (R25)
+#### Input load per pin (R25)
 
 Each tap sees only the first inverter: NMOS 0.7/0.18 plus PMOS 0.7/0.18, with 0.126 um² of gate each.
 - Gate: 0.252 um² × ~12 fF/um² ≈ 3.0 fF.
@@ -28,7 +237,7 @@ growing the inverter from 0.6/0.6 L 0.18 to 0.8/0.8 L 0.26 (+2 fF) lowered the d
 from 8.2 to 7.0 mV/ps. The pin load is therefore worth only as much matching area as the line's own
 C_L (≈ 12 fF here) allows. Because σ_t = σ_V·C_L/I, a larger arbiter input gains less than Pelgrom suggests.
 
-### Offset sigma, by sigma-V over slope
+#### Offset sigma, by sigma-V over slope
 
 - **First inverters (the larger term).** The trip sigma is about ½·sqrt(σVtn² + σVtp²), with the
   NMOS and PMOS gm about equal at the trip.
@@ -49,7 +258,7 @@ C_L (≈ 12 fF here) allows. Because σ_t = σ_V·C_L/I, a larger arbiter input 
   - What would come next: larger chain inverters (2× area each halves their variance, at about
     +1 fF per node), M1 and M2 at 1.4/0.13, and the line redesign's steeper taps.
 
-### Resolution time (R25)
+#### Resolution time (R25)
 
 resolve_ps is measured from the ck pin to q at VDD/2.
 - **ck to cki ≈ 80 ps.** The first inverter waits for the slow tap: it sees a 150 ps, 0–100% ramp
@@ -68,7 +277,7 @@ resolve_ps is measured from the ck pin to q at VDD/2.
   a clean-case delay of ≈ 110 ps and a regeneration τ of a few ps. Neither is reachable while the
   first inverter alone costs ~50 ps on a 150 ps tap.
 
-### Power (switched C per conversion, tt, 1.2 V, 250 MHz)
+#### Power (switched C per conversion, tt, 1.2 V, 250 MHz)
 
 | node | C (hand, fF) | switches |
 |---|---|---|
@@ -84,7 +293,7 @@ resolve_ps is measured from the ck pin to q at VDD/2.
   ≈ 8.7 uW a tap (130 uW for 15).
 - The two setup-match inverters cost ≈ 1.4 uW. The rest goes to the slow-tap crowbar and the tail/cki node.
 
-### Simulated (schematic), beside the hand figures
+#### Simulated (schematic), beside the hand figures
 
 Each row names the command that produced it. tt is 1.2 V, 27 C, Iref 10 uA. The d/ck taps come from
 the present line pieces (silvern_dstage nst=4/6).
@@ -121,3 +330,151 @@ What this suggests:
 - The first inverters and the chain each carry roughly half of the variance.
 - The sense amplifier's own devices carry little.
 - Doubling the chain widths moved the mean by 27 ps and gave no clear gain (3.99 ps, 10 seeds).
+
+## VTC
+
+**Second pass (this section's figures below are the first pass unless marked "second pass").**
+Commands, run in this clone at the second pass's commit (schematic):
+`signoff sim signoff/silvern.toml vtc --corner tt,ss_cold,ss_hot,ff_cold -j 2`,
+`signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2` (and `--seed 2`).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | target |
+|---|---|---|---|---|---|
+| gain_ps_per_mv | 0.779 | 0.879 | 0.889 | 0.817 | 0.75-0.80 at tt |
+| det_delay_ps | 300 | 360 | 336 | 278 | <= 150 (not met) |
+| err_ref_mv / err_in_mv | -1.96 / -1.96 | -1.71 / -1.75 | -1.55 / -1.55 | -2.55 / -2.55 | +-2 at ss_cold (met) |
+| nref_start_v | 0.597 | 0.598 | 0.597 | 0.600 | within 10 mV |
+| trip_v / headroom_mv | 0.423 / 174 | 0.492 / 106 | 0.426 / 170 | 0.402 / 198 | 0.3-0.5 / >= 100 |
+| vbn_kick_mv | 4.0 | 4.2 | 3.4 | 4.9 | <= 2 (not met) |
+| stress_v | 1.204 | 1.120 | 1.088 | 1.320 | <= 1.32 at ff_cold (met, no margin) |
+| vtc_uw | 199.6 | 156.8 | 172.0 | 227.8 | <= 200 at tt (met) |
+| clk_smp_ps / clkbuf_uw | 74.9 / 47.2 | 113.4 / 37.4 | 113.4 / 37.3 | 51.7 / 59.0 | <= 80 ps, <= 60 uW |
+| c_node_ff | 56.5 | 64.9 | 68.4 | 60.0 | MIM 5.7 fF: ~10 % (not met) |
+
+Offset (30 samples, tt): **11.30 mV at the row's seed (row missed)**, 10.17 mV with `--seed 2`.
+The first pass gives 9.90 (seed 1) and 10.26 mV (seed 2) in the same runs: both designs sit near
+10.2-10.7 mV; a 30-sample sigma is only good to about +-13 %, and any added device reshuffles the
+draws, so the first pass's 9.9 was not margin. The planted fault (detector w=0.6u) still makes the
+row fail on a patched copy (16.2 mV).
+
+Changes of the second pass and why:
+- stress (R16): en, en_b and hg overshot VDD by 30-40 mV (Miller kick; en's came from o2's edge
+  coupling into pe and through the on inner PMOS). Shielding the pull-downs with always-on series
+  devices did not help (tried, 1.36 V). The three gates now run from a quiet rail vddq (rppd ~8 kOhm
+  from VDD, 0.34 pF, 2 uA bleed: 1.10 V tt, 1.22 V ff_cold) and en_b's pull-down from vssq (~30 mV):
+  every listed pair <= 1.3197 V at ff_cold (en_b at power-up and ni - smp_b are the closest).
+- steering NMOS 1u -> 2u so the lower en still passes the sink (a 30u rppd, 0.2 V drop, moved the
+  gain to 1.0 ps/mV: the sink chain is not a clean current source, see below).
+- err (R4): the clock buffer drives smp_b from a through its own two gates, one gate after smp, so
+  smp_b's Miller dip (its input falling) comes after smp's fall (tt -3.7 -> -1.4 mV); ss_cold was
+  settling of the 0.6 V sample through a PMOS at Vsg ~ |Vtp|: switch 5u -> 8u, dummy 3.2u -> 5.1u
+  (same 0.64 ratio), MIM 2.6 -> 1.9 um square to hold the gain at 13 units.
+
+Found on the way (not fixed): at tt only ~55 uA of the 13 x 5.5 uA reach the node, falling to
+~45 uA as the node nears the trip: the units sit at sk ~0.18 V and vbn_vtc 0.424 V (weak inversion,
+gm/I ~ 30/V), the 8u/0.13u cascode runs with little Vds. c_node_ff (13 x the replica's 5.5 uA) thus
+overstates C_n by ~25 %. Weak inversion also makes each unit's sigma ~ 3.9 mV x 30/V ~ 12 %, i.e.
+~3 % a half over 13 units, which with the (vref - trip) lever and the detector delay's dependence
+on the slope is most of the offset; the unit is the bias's (shared with the line section), so it
+was not changed here.
+
+### Node and gain
+
+| part | estimate | basis |
+|---|---|---|
+| MIM, cap_cmim 2.6 x 2.6 um | 10.6 fF | 6.76 um2 x 1.5 fF/um2 + 10.4 um x 0.04 fF/um |
+| detector gate, 6u x 0.25u (ng=4), triode over 0.6-1.0 V | ~22 fF | 1.5 um2 x ~13 fF/um2 + overlaps (the first cut's 2 um2 gave ~28 fF) |
+| sampling PMOS 5u: drain junction + off-gate overlap | ~5.5 fF | |
+| dummy PMOS 3.2u: both diffusions + channel (on in conversion) | ~8 fF | 3.2u x 0.13u x 13 fF/um2 + 2 junctions |
+| helper NMOS 2u, steering NMOS 1u: junctions | ~3.5 fF | |
+| wire | 2 fF | estimate, ~20 um |
+| **C_n** | **~52 fF** | bench: **54.3 fF** (c_node_ff, 13 x replica unit current) |
+| MIM share | 10.6 / 54 = **~20 %** | target >= 50 %: **not met** |
+| sink | 13 units x 5.5 uA = **71.6 uA** | replica unit at drain 0.75 V: 5.51 uA |
+| gain C_n / I | 54.3 fF / 71.6 uA = 0.758 ps/mV | bench: **0.778 ps/mV** (target 0.75-0.80) |
+| one unit more (14) | 0.758 x 13/14 = 0.704 | bench: **0.725 ps/mV**, vtc_uw 206.6 |
+
+Span at tt with an 18 ps LSB: 0.778 x 400 / 18 = 17.3 (the lsb bench was not run here).
+Gain over the corners (bench): tt 0.778, ss_cold 0.880, ss_hot 0.892, ff_cold 0.807 ps/mV. With
+~80 % of C_n in gate and junction capacitance the gain follows the transistor corners; R21 asks
+for >= 50 % MIM, which with this detector needs C_n >= ~85 fF and ~110 uA of sink (~280 uW).
+
+### Detector delay
+
+Node slope s = I/C_n = 1/0.778 = 1.29 mV/ps. The detector is a common-source NMOS against a
+~56 uA PMOS source (vbp_det, 11 x the bias's 5 uA diode); its drain dn integrates
+(I_d - I_N(t)) and must swing from ~0.05 V (the NMOS in triode before the trip) to the first
+inverter's threshold (~0.5 V):
+
+    C_dn ~ 3 (NMOS drain, ng=4) + 2 (Cgd) + 3 (PMOS drain) + 4 (i1 gates) + 0.5 (fb) ~ 12 fF
+    gm ~ I_d / (n UT) ~ 56 uA / 40 mV = 1.4 mS
+    t_dn ~ sqrt(2 C_dn dV / (gm s)) = sqrt(2 x 12f x 0.5 / (1.4m x 1.29e9)) ~ 80 ps, then
+    slew I_d / C_dn ~ 4.7 mV/ps; i1 and i2 see slow input edges: ~55 + ~40 ps
+    estimate ~180-200 ps
+
+Bench det_delay_ps: **301 tt, 363 ss_cold, 338 ss_hot, 278 ff_cold** against 150: **not met**
+(first cut 365/446). The triode start of dn costs more than the estimate. In a detector deck
+(build/scratch, not committed) every variant of this topology that keeps the trip <= 0.5 V at
+ss_cold landed at 180-250 ps at tt; a larger I_d is faster (delay roughly ~ I_d^-0.5) but raises
+the trip, and a wider NMOS to hold the trip adds node capacitance.
+
+### Trip and headroom
+
+Trip = node voltage where the NMOS (l=0.25u: ~0.1 V lower Vt than 0.13u) carries I_d with dn
+at the first inverter's threshold. Bench trip_v: 0.423 tt, 0.493 ss_cold, 0.427 ss_hot,
+0.402 ff_cold (0.3-0.5 met); headroom_mv 176 / 106 / 173 / 199 (>= 100 met); nref_start_v
+0.599 / 0.599 / 0.599 / 0.601 V (within 10 mV of 0.6 V, met).
+
+### Offset budget (sigma, difference of the two halves)
+
+| source | estimate | basis |
+|---|---|---|
+| detector NMOS Vt | sqrt2 x 3.9/sqrt(1.5) = 4.5 mV | A_VT 3.9 mV um (kit mismatch file) |
+| detector current (PMOS 2.8u/0.5u, 1.4 um2) | ~1.2 % -> ~1.5 ps -> ~2 mV | A_VT(p) 2.2 mV um over Vov ~0.3 V |
+| first inverter NMOS 1.5u/0.18u (7.5 mV) over dn's ~5 mV/ps | sqrt2 x 1.5 ps -> 2.7 mV | |
+| sink ratio, 13 units 1u x 1u | ~3 % x (0.6 - 0.42 V) = 5.5 mV | unit 3.9 mV x gm/I ~20/V, /sqrt13, sqrt2 |
+| switch and dummy injection | < 1 mV | |
+| **RSS** | **~7.8 mV** | |
+
+Bench (30 samples, tt): **vos sigma 9.9 mV** (row 10 mV: met, no margin; plan 7 mV not met),
+det_skew_ps sigma 6.15 ps (7.9 mV at 0.78 ps/mV), the input half's gain sigma 4 % over the
+samples. The sink's cascode had to be widened (8u) so the sink drains sit high enough for the
+units to stay saturated; with 4u its Vt mismatch reached the sink current (gain sigma ~6 %).
+
+### Sampling switch at ss_cold (R4, R16)
+
+A bootstrapped NMOS has gate-to-bulk vin + VDD (up to 2.3 V), so it cannot meet stress_v. The
+switch is one PMOS (5u, well on its source): at 0.6 V input, ss_cold, Vsg = 0.6 V is near |Vtp|,
+so a helper NMOS (2u, gate = NOR(smp_b, o1)) lifts the node from its rest (~0.18 V) to the trip
+in the first ~0.3 ns of sampling and turns off when the detector re-arms, ~1.5 ns before the
+end; the PMOS then settles the last ~0.1 V. An NMOS switch on smp was dropped: it injects before
+smp_b rises, i.e. before the bench's end-of-sampling instant (err -14 mV at tt with 1.5u).
+Bench err_ref_mv / err_in_mv: **-3.7 tt, -5.4 ss_cold, -3.8 ss_hot, -2.9 ff_cold** against +-2
+at ss_cold: **not met**. At tt the node is settled (0.600 V) ~1 ns before smp falls; the -3.7 mV
+is smp_b's Miller dip (-40 mV at the clock buffer's output as smp falls) coupled through the
+conducting PMOS's gate (~6 fF of a 54 fF node). At ss_cold ~1.5 mV more is settling.
+
+### Stress (R16)
+
+stress_v (benches/vtc.sp, all terminal pairs of the switch, dummy, helper, cascode, steering and
+clamp devices): 1.241 tt, 1.128 ss_cold, 1.118 ss_hot, **1.361 V ff_cold** (1.0 V input
+included) against 1.32: **not met**. No device sees a boosted or cascode-lifted voltage; the
+excess is Miller overshoot of the steering logic nodes at 1.32 V: en_b 1.361 V, en 1.348 V,
+hg 1.349 V (o2/o1 and en edges coupling through the gates' Cgd before the output moves).
+
+### Power (tt)
+
+| part | estimate | bench |
+|---|---|---|
+| sinks, always on | 2 x 71.6 uA x 1.2 V = 172 uW | |
+| detectors, conversion start to own trip | 2 x 56 uA x ~0.35 ns / 4 ns x 1.2 V ~ 12 uW | |
+| clamp/cascode bias | 5 uA x 1.2 V = 6 uW | |
+| logic and small caps (en, en_b, hg, o1, o2, smpd, ~10 nodes x ~2 per half) | ~10-15 uW | |
+| **VTC** | **~200 uW** | **vtc_uw 197.3** (<= 200 met); ss_cold 156, ss_hot 171, ff_cold 225 |
+
+### vbn kick (R5)
+
+vbn_kick_mv 3.9 tt, 4.2 ss_cold, 3.4 ss_hot, 4.6 ff_cold against 2: **not met**. After the trip
+the node runs on to ~0.18 V (the detector's delay) and the steering node falls low enough that
+the sinks leave saturation. A 4u clamp gives 1.8 mV but moves the offset to 11.3 mV (its
+mismatch diverts current near the trip); kept at 2u for the offset row.

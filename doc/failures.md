@@ -166,3 +166,43 @@ Runs of a helper's clone, schematic, `signoff sim signoff/silvern.toml vtc|offse
 - Sink units of 2u/2u gave 13.7 mV offset and 5.6 mV kick; a 4u cascode left the sinks near
   triode (its Vt reached the sink current); a 4u clamp cut the kick to 1.8 mV but raised the
   offset to 11.3 mV.
+
+## Revision 2: integration (cells as landed)
+
+Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BENCH --corner ...`.
+
+- **The first-pass arbiter left a conversion undecided.** In the ramp at tt, arbiter 7's sense
+  nodes sat balanced at ~0.56 V from its ck edge until precharge in one conversion, and other
+  arbiters hovered near mid-rail for 0.2-0.7 ns; on q = 0 decisions its winning sense node
+  stopped at 0.25-0.5 V. Cause: its StrongARM decided while both inputs were high and kept
+  listening after the tail turned on. Fix: the second-pass arbiter (pair on the taps, tail on
+  both taps); the timing bench now takes each decision after its own ck edge, with hysteresis,
+  and names an undecided conversion, which fails both margins.
+- **The slow line's pulses grew into the next conversion at the slow corners.** With the
+  second-pass arbiter's heavier tap (4.8 fF a pin) and a larger slow-tap MIM, the reset edge took
+  ~303 ps a stage at ss_cold against 180 ps for the measured edge: each high pulse grew ~123 ps a
+  stage until the next conversion's rise met the previous fall at tap 15 (lsb bench at ss_hot
+  and ss_cold stopped: "measure tsx ... out of interval"). Fix: both reset devices 1.4x (PMOS
+  0.75u -> 1.05u, NMOS 0.5u -> 0.7u).
+- **No slow-tap MIM meets the span rows at every corner.** The LSB is dC V_sw / I_edge with an
+  edge current set partly by the switches (logic speed): with MIM 1.45 / 1.50 / 1.54 / 1.62 um
+  squares the LSB moved 2.0-2.2x from ff_cold to ss_cold while the VTC gain moved 1.08x (span
+  bench): MIM 1.62u gave span 16.2 at tt but 11.7 at ss_cold; 1.50u gave an LSB of 11.78 ps at
+  ff_cold (below the lsb row's 12). Chosen: 1.54u, the size that keeps the locked lsb row at every
+  corner (12.48-27.0 ps); span 18.2 at tt, 13.0-26.2 over the corners (span rows missed).
+  Open: a stage whose measured edge is current-limited at the trip.
+- **vtc_offset_sigma fails after the revision (three recorded attempts).** The locked row was
+  met at 9.23 mV by the first cut. On the revision-2 lines and bias (offset bench, 30 samples, tt,
+  schematic):
+  1. first-pass VTC (PMOS switch, faster detector, 13-unit sink): 9.90 mV at the row's seed,
+     10.26 mV with `--seed 2` (helper's clone, old lines);
+  2. second-pass VTC (quiet steering rails, 8u switch): 11.30 mV at the seed, 10.17 mV with
+     `--seed 2` (old lines); 12.43 mV on the integrated circuit;
+  3. the first cut's VTC and clock buffer on the integrated lines and bias: 11.00 mV (scratch
+     clone).
+  Analysis: the sinks' units sit in weak inversion (vbn_vtc ~0.42 V, ~12 % current spread a
+  unit) and their drains near the cascode's limit, and the ~300 ps detector delay doubles the
+  sink-mismatch lever; the line section now shares vbn_vtc. The second-pass VTC stays because it
+  alone meets stress_v (the first cut's bootstrap reaches ~1.6 V across one device) and the
+  sampled error at ss_cold. Next: a dedicated strong-inversion sink unit on its own branch and
+  a faster detector. The row stands in signoff/pending with this figure.

@@ -478,3 +478,26 @@ vbn_kick_mv 3.9 tt, 4.2 ss_cold, 3.4 ss_hot, 4.6 ff_cold against 2: **not met**.
 the node runs on to ~0.18 V (the detector's delay) and the steering node falls low enough that
 the sinks leave saturation. A 4u clamp gives 1.8 mV but moves the offset to 11.3 mV (its
 mismatch diverts current near the trip); kept at 2u for the offset row.
+
+## Power of the slice at tt, 1.2 V (review item R19)
+
+Each node that switches once a conversion costs C * VDD^2 * f = 0.36 uW per fF at 1.2 V and
+250 MHz; static currents cost I * VDD. Hand sum per block from the sections above (the clock
+buffer from its devices: ~9 fF of gates and drains on a, ~10 fF on smp and smp_b each, ~30 fF
+of VTC load on smp/smp_b, ~60 fF switched -> ~22 uW, plus crowbar on 30 ps edges, ~15 uW):
+
+| block | hand sum | what sets it | simulated (ramp at tt, schematic, its own 0 V meter) |
+|---|---|---|---|
+| clock buffer | ~37 uW | ~60 fF switched + crowbar | 47.4 uW (p_clkbuf_uw) |
+| bias | 39 uW | 32.5 uA static (line diodes 12.5 uA, VTC master and mirrors) | 28.7 uW (p_bias_uw) |
+| VTC | ~200 uW | sinks always on 2 x 71.6 uA (172 uW), detectors, logic | 200.9 uW (p_vtc_uw) |
+| lines | 208 uW | 578 fF switched a conversion (34 stages, 16 slow-tap MIMs) | Vernier array 413.9 uW with the arbiters (p_vernier_uw); the lines alone 284-286 uW in the stage bench |
+| arbiters | 15 x ~6 uW = ~90 uW | ~17 fF each, latch moving | (in the array above; 3.6-7.5 uW each in the arbiter bench) |
+| q kit buffers | ~1 uW | 15 buffer inputs, q moving a few times a ramp | 0.7 uW (p_qbuf_uw) |
+| Iref from VDD | 12 uW | the bench's 10 uA, counted in the supply | 12 uW (p_iref_uw) |
+| **slice** | **~587 uW** (hand, <= 0.9 mW) | | **0.704 mW** (power_mw; target 0.75, row 1.0) |
+
+The hand sum misses the lines' crowbar current (both switches conducting through the slow
+ramps: ~80 uW over the hand figure in the stage bench) and the arbiters' input crowbar on the
+slow taps. The encoder draws nothing in ngspice (d_cosim); its power comes from the flow's
+report, not built yet.

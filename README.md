@@ -45,7 +45,28 @@ the review items and their status: `doc/review.md`; crossings: `doc/crossings.md
 
 ## Results (schematic)
 
-RESULTS_TABLE
+Every figure is schematic (transistor level, estimated wire loads, no extraction), from the
+`signoff run` of this circuit (the run that set `signoff/pending`), at the corner in the column.
+
+| figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | 13 | 13 | 16 |
+| reversals (ramp) | 0 | 0 | 0 | 0 | 0 |
+| supply power, mW (ramp) | 1.0 at tt | **0.704** | | | |
+| capture / hold margin, ps (ramp, every decision) | 150 (project) | 688 / 1249 | -642 / 1786 | -1009 / 1705 | 1368 / 1031 |
+| wrong codes (swing) | 0 (project) | 2 | 3 | 3 | 0 |
+| TDC LSB, ps (lsb) | 12 to 30 | **17.15** | **26.80** | **27.00** | **12.48** |
+| iref exponent (lsb) | -1.1 to -0.9 (project) | -0.59 | -0.37 | -0.47 | -0.66 |
+| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 18.16 | 13.27 | 13.01 | 26.17 |
+| detector delay, ps (vtc) | 150 (project) | 294 | 328 | 353 | 273 |
+| stress, V (vtc) | 1.32 (project) | 1.204 | 1.088 | 1.120 | 1.32007 |
+| DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.151** | | | |
+
+Mismatch rows (30 fixed-seed samples, tt): stage t1 - t2 sigma **2.36 ps** (limit 2.5, met);
+VTC offset sigma 12.43 mV (limit 10, missed; the first cut met it at 9.23 mV); arbiter offset
+sigma 3.06 ps (project row 1.0, missed). Jitter (stretch, an estimate from .noise): printed,
+unmet. Bold: a binding row met. What is not met or not built is in `signoff/pending` with its
+figure and reason; crossings in doc/crossings.md.
 
 ## Sign-off
 

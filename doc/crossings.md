@@ -1,40 +1,55 @@
 # silvern — crossings outside CI
 
-Runs of a block's shortest bench at crossings of the specification's ranges that the locked
-corners do not hold (architecture, "Crossings outside CI"; review item R11). Each is run once,
-outside CI. All schematic.
+Runs at crossings of the specification's ranges that the locked corners do not hold
+(architecture, "Crossings"; review items R11 and R21). Each is run once, outside CI, by
+`make crossings` (benches/crossings.toml adds the corners to the project's configuration).
+All schematic.
 
-## Passives against transistors (VTC gain, span)
+## Span at the eight crossings (revision 2, slow-tap MIM 1.54u)
 
-The locked slow corners pair slow transistors with the slow (wcs) passives and the fast corner
-with the fast (bcs) ones. On silicon the MIM capacitor is independent of the transistors, so
-the span S = gain x 400 mV / LSB is also run with the passives swapped.
-
-How it was run: the vtc bench's deck as signoff wrote it for ss_hot and for ff_cold
-(`signoff sim signoff/silvern.toml vtc`), with only the capacitor section of the kit changed
-(cap_wcs to cap_bcs, and cap_bcs to cap_wcs), run by ngspice with the kit's start-up file. The
-LSB has no MIM in its path and is the lsb bench's at the same corner.
+`signoff sim benches/crossings.toml span --corner x_ss_lv_bcs,x_ss_hv_wcs,x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs -j 2`
+(the span bench: the vtc and lsb decks at the corner). The six {ss, ff} x {1.08, 1.32 V} x
+{passives bcs, wcs} cases that no locked corner holds, ss at -20 C and ff at 85 C, and tt
+transistors with the passives at both ends; the locked corners from the CI-equivalent
+`signoff run` of the same circuit, for comparison.
 
 | case | gain (ps/mV) | LSB (ps) | span (LSB) |
 |---|---|---|---|
-| ss, 85 C, 1.08 V, cap wcs (locked ss_hot) | 0.915 | 28.80 | 12.7 |
-| ss, 85 C, 1.08 V, cap bcs | 0.857 | 28.80 | 11.9 |
-| ss, -20 C, 1.08 V, cap wcs (locked ss_cold) | 0.963 | 32.65 | 11.8 |
-| ff, -20 C, 1.32 V, cap bcs (locked ff_cold) | 0.877 | 14.74 | 23.8 |
-| ff, -20 C, 1.32 V, cap wcs | 0.928 | 14.74 | 25.2 |
-| tt (for reference) | 0.855 | 17.74 | 19.3 |
+| ss, -20 C, 1.08 V, passives bcs | 0.8465 | 21.30 | 15.90 |
+| ss, -20 C, 1.32 V, passives wcs (R11 crossing) | 0.8313 | 20.23 | 16.44 |
+| ss, -20 C, 1.32 V, passives bcs | 0.8158 | 16.29 | 20.03 |
+| ff, 85 C, 1.08 V, passives bcs (R11 crossing) | 0.7233 | 13.89 | 20.83 |
+| ff, 85 C, 1.08 V, passives wcs | 0.7543 | 17.30 | 17.44 |
+| ff, 85 C, 1.32 V, passives wcs | 0.7053 | 15.26 | 18.49 |
+| tt, passives bcs | 0.7701 | 15.28 | 20.17 |
+| tt, passives wcs | 0.7868 | 19.06 | 16.52 |
+| locked tt | 0.7783 | 17.15 | 18.16 |
+| locked ss_hot (ss, 85 C, 1.08 V, wcs) | 0.8891 | 26.80 | 13.27 |
+| locked ss_cold (ss, -20 C, 1.08 V, wcs) | 0.8786 | 27.00 | 13.01 |
+| locked ff_cold (ff, -20 C, 1.32 V, bcs) | 0.8163 | 12.48 | 26.17 |
 
-The slow case with the fast capacitor is the lowest span of all runs, 11.9 LSB: fewer than
-the 14 codes that the specification requires at every corner. The locked slow corners are
-already below 14 (12.7 and 11.8): in this first cut the LSB moves like logic speed (x1.62 at
-ss_hot, x1.84 at ss_cold) while the gain moves little (the node is ~25% MIM, the rest the
-detector gate and junctions, which follow the transistors). Span budget from these cases: with
-the present tracking, the span at tt must be at least 14.5 / 11.9 x 19.3 = 23.5 LSB for the
-slow case to keep 14.5, and the fast case then reaches about 31 LSB (code 15 from ~0.79 V).
-The better fix is an LSB that follows the reference current more than the logic speed; both
-are open (signoff/pending).
+What the runs show:
+- Every crossing lies within 14 to 24; the lowest and highest spans of all runs are the locked
+  ss_cold (13.0) and ff_cold (26.2), both outside. The lowest crossing is ss, -20 C, 1.08 V with
+  the fast passives (15.9), the highest ff, 85 C, 1.08 V with the fast passives (20.8).
+- The LSB falls as VDD rises (ss at -20 C: 21.3 ps at 1.08 V, 16.3 ps at 1.32 V with bcs), so
+  S(1.32 V)/S(1.08 V) is above 1 (1.26 at ss with bcs), far from the plan's 0.82 floor: the
+  stage's edge current is partly switch current, which grows with VDD.
+- The passives move the LSB (a MIM difference, 15.3 / 17.1 / 19.1 ps at tt for bcs / typ / wcs)
+  but hardly the VTC gain (0.770 / 0.778 / 0.787 ps/mV: the node is ~10 % MIM), so the span
+  follows the MIM corner inversely. The plan's remedy is a node of mostly MIM (R21), which the
+  VTC's power budget did not yet allow (doc/sizing.md, VTC).
+- The lowest- and highest-span crossings (15.9 and 20.8) are not yet project corners in
+  signoff/silvern.toml: the span rows already fail at the locked corners, which are more extreme
+  (signoff/pending, "crossings").
 
 ## Not run yet
 
-ss -20 C 1.32 V; ff 85 C 1.08 V; tt with res and cap at bcs and wcs against tt transistors;
-the lsb and ramp benches at any crossing. Listed in signoff/pending.
+vtc, lsb and ramp at the two R11 crossings (ss -20 C 1.32 V, ff 85 C 1.08 V) as whole benches;
+their span figures are above. Listed in signoff/pending.
+
+## First cut (for the record)
+
+The first cut's vtc bench with only the capacitor section swapped gave a span of 11.9 LSB at ss,
+85 C, 1.08 V with the fast capacitor, and 25.2 LSB at ff, -20 C, 1.32 V with the slow one
+(schematic, first-cut circuit).

@@ -40,6 +40,7 @@ A failed run, a garbled table, a decision missing, or a code that cannot be read
 non-zero with the reason on stderr, and prints no figure made from it.
 """
 
+import os
 import re
 import signal
 import sys
@@ -98,6 +99,14 @@ def nodesets():
     return "\n".join(lines)
 
 
+def cosim_relative(text, folder):
+    """The encoder's d_cosim build named by a path relative to the run's folder: ngspice lowers
+    the case of a path in sim_args, so an absolute path through a folder with capitals (a
+    temporary clone's) cannot be opened; the project's own folders are lower case."""
+    build = ROOT / "build" / "cosim"
+    return text.replace(f"{build}/", os.path.relpath(build, folder) + "/")
+
+
 def deck(kind, j, settle, levels, env):
     conv = [settle] * SETTLE + list(levels) + [levels[-1]] * FLUSH
     tstop = HOLD_NS + (len(conv) - 1) * TPER_NS + 0.05
@@ -118,7 +127,7 @@ def deck(kind, j, settle, levels, env):
 .options reltol=1e-3
 .include {env['netlist']}
 .include {env['kit']}
-{runs.inline(ROOT / 'cells' / 'silvern.sp')}
+{cosim_relative(runs.inline(ROOT / 'cells' / 'silvern.sp'), env['dir'] / f'seg{j}')}
 vdd VDD 0 {{vdd}}
 * each block's supply on its own 0 V meter (the bench's top; the slice's own top ties them)
 {meters}

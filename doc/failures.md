@@ -206,3 +206,9 @@ Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BEN
   alone meets stress_v (the first cut's bootstrap reaches ~1.6 V across one device) and the
   sampled error at ss_cold. Next: a dedicated strong-inversion sink unit on its own branch and
   a faster detector. The row stands in signoff/pending with this figure.
+- **The segmented slice runs could not open the encoder build in a temporary clone.** The CI
+  run on a clean clone (a mktemp folder, with capitals in its name) failed every ramp and swing
+  run: "silvern_encoder_negedge.vvp: Unable to open input file". Cause: ngspice lowers the case
+  of a path in d_cosim's sim_args (the Makefile already said so), and the command bench wrote the
+  absolute path. Fix: the slice decks name the build by a path relative to the run's folder;
+  checked with the swing at tt from a clone in a folder with capitals.

@@ -125,6 +125,32 @@
   or only which draws of the fixed seeds fall on the stage devices; a sigma from 30 samples
   carries a standard error of about 13%. Open, with the row.
 
+## Arbiter offset sigma: three recorded attempts (row arbiter_offset_sigma, 1.0 ps)
+
+All in the arbiter bench (benches/arbiter.sp: stage-1 line pieces on d and ck, kit buffers on
+q and qb; offset at the pins by bisection), tt, schematic.
+1. First arbiter with buffers (d through six inverters, ck through two, a symmetric StrongARM):
+   6.19 ps sigma over 30 samples. Every buffer inverter's delay mismatch is a one-for-one
+   offset term.
+2. Second pass, the pair on the taps (no buffers; tail on both taps; NAND latch): 3.06 ps over
+   30 samples (integration run); doubling the pair's area alone gave 16 % less.
+3. The second pass's spread split by device group: mismatch switched off (the kit's mm_ok=0)
+   on every arbiter device but one group, 10 samples each, the same seeds (scratch clone,
+   `signoff sim signoff/silvern.toml arbiter --corner tt --samples 10 -j 2`): input pair
+   M1/M2 1.8 ps; cross-coupled M3-M6 1.8 ps; tail stacks 0.41 ps; series precharge 0.5 ps;
+   NAND latch 0.46 ps (root sum 2.6 ps against 3.06 over 30 samples; one sample of the ten,
+   the same in every group, lost its fine bracket and is left out: a bench fault of its
+   bisection with that sample's line skew of 39.8 ps). The pair and the regeneration pair share
+   the spread equally.
+Analysis: sigma goes as one over the root of the area, so 1.0 ps needs about 9x the area of
+both the pair and the regeneration devices (3.06^2 / 1.0^2). The pair's gates are the tap's
+load: 4.8 fF a pin now, ~20 fF then, about as much as the stage's own C_L, which would slow
+both lines by ~1.6x (t2 past the 170 ps that ss_cold allows) and multiply the line power. A
+flip-flop behind equal buffers (the plan's form) moves the same problem into the buffers' first
+inverters, whose threshold mismatch over the ~8-10 mV/ps tap slope is ~1 ps each at the sizes
+that keep the tap load. The row stays in signoff/pending with 3.06 ps; the model (R9) gives
+each of the 15 arbiters its own offset draw with that sigma.
+
 ## Revision 2: current-defined lines, first attempt (scratch clone, not merged)
 
 Runs of a helper's clone at the revision-2 targets, schematic, `signoff sim signoff/silvern.toml

@@ -61,7 +61,4 @@ XL2a qb op VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ NAND2 mirrors NAND1
 XL2b qb q VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND2 pull-up, feedback
 XL2c qb op l2 VSS sg13_lv_nmos w=0.5u l=0.13u  $ NAND2 stack
 XL2d l2 q VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ NAND2 stack
-C1 on VSS 0.2f $ wire estimate: sense node to latch (~3 um Metal1)
-C2 op VSS 0.2f $ wire estimate: sense node to latch (~3 um Metal1)
-C3 t VSS 0.1f  $ wire estimate: pair sources to the two tail stacks (~1.5 um)
 .ends silvern_arbiter

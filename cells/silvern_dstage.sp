@@ -30,8 +30,4 @@ XMP1r mid in VDD VDD sg13_lv_pmos w=1.05u l=0.13u       $ reset, unstarved: 0.75
 XMP2s out mid p2 VDD sg13_lv_pmos w=2.7u l=0.13u        $ switch: 1.5x the NMOS switch (the kit's PMOS is weaker); its gate is C_mid
 XMP2t p2 vbp VDD VDD sg13_lv_pmos w=6u l=0.26u ng=6    $ measured-edge starve at the rail: 6 fingers of the 1u/0.26u unit (1.56 um2, sigma_Vt 1.8 mV), 24x the 4-unit stacked diode: 150 uA
 XMN2r out mid VSS VSS sg13_lv_nmos w=0.7u l=0.13u        $ reset, unstarved: 1.4x the first 0.5u for the same reason (the slow tap carries its dC)
-C1 mid VSS 0.3f $ wire estimate: ~4 um of Metal1/2 between the two inverters
-C2 out VSS 0.5f $ wire estimate: ~6 um from the stage output to the next stage's input
-C3 n1 VSS 0.2f $ wire estimate: ~2 um of Metal1 between switch and starve device
-C4 p2 VSS 0.2f $ wire estimate: ~2 um of Metal1 between switch and starve device
 .ends silvern_dstage

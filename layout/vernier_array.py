@@ -441,6 +441,120 @@ def leaf_alone(layout, which):
     dr.finish()
     return dr.cell
 
+GAP = 1.40         # between the arbiter row and each line row: the tap jogs run in its middle
+MIM_ISLAND = 0.62  # Metal5 under the TopVia1 of a MIM's top plate (TopVia1 0.42 + 2 x 0.10)
+
+
+def array(layout):
+    """The array: 17 columns of slow stage / arbiter / fast stage, ports labelled on metal."""
+    probe = Drawer(layout, "probe")
+    _, fs0 = draw_dstage(layout, "probe_stage")
+    _, fa0 = draw_arbiter(layout, "probe_arbiter")
+    pitch = snap(max(fs0["right"], fa0["right"]))
+    for name in ("probe", "probe_stage", "probe_arbiter"):
+        layout.delete_cell_rec(layout.cell(name).cell_index())
+    st, fs = draw_dstage(layout, "vernier_stage", width=pitch)
+    st.finish()
+    ar, fa = draw_arbiter(layout, "vernier_arbiter", width=pitch)
+    ar.finish()
+    top = Drawer(layout, "silvern_vernier")
+    n = STAGES + 2                                   # stage 0 .. 16
+    # the arbiter's d and ck inputs sit symmetrically about the stage output's x
+    a_off = snap(fs["x_out"] - (fa["x_d"] + fa["x_ck"]) / 2)
+    a_bot, a_top = fa["bottom"], fa["top"]
+    ys = snap(a_top + GAP - fs["bottom"])            # slow row: the cell as drawn, NMOS side down
+    yf = snap(a_bot - GAP + fs["bottom"])            # fast row: mirrored in y, NMOS side up
+    mirror = db.DTrans(db.DTrans.M0)
+    for k in range(n):
+        top.cell.insert(db.DCellInstArray(st.cell.cell_index(), db.DTrans(k * pitch, ys)))
+        top.cell.insert(db.DCellInstArray(st.cell.cell_index(), db.DTrans(k * pitch, yf) * mirror))
+        if k >= 1:
+            top.cell.insert(db.DCellInstArray(ar.cell.cell_index(), db.DTrans(k * pitch + a_off, 0.0)))
+    # --- taps: the stage output's jumper on down (up) to a jog in the gap's middle, across to the
+    # arbiter's d (ck) jumper, which runs the arbiter's full height. The fast side is the slow
+    # side mirrored about the arbiter row, so both taps have the same Metal3 and Metal2 lengths.
+    y_out_s = ys + fs["ty"]["NG"](0)                 # lowest point of the slow out jumper
+    y_out_f = yf - fs["ty"]["NG"](0)
+    y_js, y_jf = a_top + GAP / 2, a_bot - GAP / 2
+    tap = {}
+    for k in range(1, n):
+        x = k * pitch + fs["x_out"]
+        xd, xc = k * pitch + a_off + fa["x_d"], k * pitch + a_off + fa["x_ck"]
+        for y_from, y_jog, y_edge, xa in ((y_out_s, y_js, a_top, xd), (y_out_f, y_jf, a_bot, xc)):
+            top.box("Metal3", x - WV / 2, y_from, x + WV / 2, y_jog)
+            top.box("Metal3", x - WV / 2, y_jog - VIA / 2 - VEND, x + WV / 2, y_jog + VIA / 2 + VEND)
+            top.box("Metal3", xa - WV / 2, y_jog - VIA / 2 - VEND, xa + WV / 2, y_jog + VIA / 2 + VEND)
+            top.box("Metal3", xa - WV / 2, min(y_jog, y_edge), xa + WV / 2, max(y_jog, y_edge))
+            for xv in (x, xa):
+                top.square("Via2", xv, y_jog, VIA)
+            top.box("Metal2", min(x, xa) - VIA / 2 - VEND, y_jog - WV / 2, max(x, xa) + VIA / 2 + VEND, y_jog + WV / 2)
+        tap[k] = (abs(y_out_s - y_js) + abs(xd - x) + abs(y_js - a_top),
+                  abs(y_out_f - y_jf) + abs(xc - x) + abs(y_jf - a_bot))
+    if any(abs(a - b) > 0.011 for a, b in tap.values()):
+        raise SystemExit(f"start and stop tap wires differ: {tap}")
+    # --- slow-tap MIMs (stages 1..16): the plate left of the output jumper, its top plate up on
+    # TopMetal1 to a Metal5 island over the jumper (TopVia1, Via4, Via3), the bottom plate (Metal5)
+    # down to the stage's VSS track (Via4, Via3, Via2)
+    side = MIM_W + 1.2                               # Metal5 plate: MIM.c 0.6 around the MIM
+    cy = fs["y_vss"] + side / 2 - 0.40               # plate low enough to reach the VSS track
+    for k in range(1, n):
+        x = k * pitch + fs["x_out"]
+        cx = x - MIM_ISLAND / 2 - 0.60 - side / 2
+        top.pcell("cmim", {"w": f"{MIM_W}u", "l": f"{MIM_L}u"}, cx - MIM_W / 2, ys + cy - MIM_L / 2)
+        top.box("TopMetal1", cx - MIM_W / 2 + 0.14, ys + cy - 0.82, x + 0.82, ys + cy + 0.82)
+        top.square("Metal5", x, ys + cy, MIM_ISLAND)
+        top.square("TopVia1", x, ys + cy, 0.42)
+        top.via(4, x, ys + cy, pads=(0.40, 0))
+        top.square("Via3", x, ys + cy, VIA)
+        xv = cx
+        for xj in (fs["x_bn"], fs["x_bp"], fs["x_out"], fs["x_mid"], fs["x_in"]):
+            if abs(k * pitch + xj - xv) < 0.75:
+                raise SystemExit(f"the MIM's VSS stack at x={xv:.2f} meets a stage jumper")
+        top.square("Via2", xv, ys + fs["y_vss"], VIA)
+        top.via(3, xv, ys + fs["y_vss"])
+        top.square("Via4", xv, ys + fs["y_vss"], VIA)
+    # --- bias lines on Metal4 over each line row, the side away from the arbiter row. The fast
+    # line's stage 0 runs on the slow bias (R24): its pieces join the slow lines on Metal5 left
+    # of the array.
+    right = n * pitch
+    for name, y in (("vbn", fs["y_bn"]), ("vbp", fs["y_bp"])):
+        top.box("Metal4", -1.6, ys + y - 0.20, right, ys + y + 0.20)
+        top.box("Metal4", -1.6, yf - y - 0.20, pitch - 0.30, yf - y + 0.20)
+        top.box("Metal4", pitch + 0.30, yf - y - 0.20, right, yf - y + 0.20)
+    for name, xm, y in (("vbn", -1.4, fs["y_bn"]), ("vbp", -0.7, fs["y_bp"])):
+        top.box("Metal5", xm - 0.20, yf - y - 0.20, xm + 0.20, ys + y + 0.20)
+        top.square("Via4", xm, ys + y, VIA)
+        top.square("Via4", xm, yf - y, VIA)
+    # --- supplies: each row's rails run the row; Metal3 straps join the rows at both ends
+    rails = {"VSS": [ys + fs["y_vss"], yf - fs["y_vss"], fa["y_vss"]],
+             "VDD": [ys + fs["y_vdd"], yf - fs["y_vdd"], fa["y_vdd"]]}
+    x_end = n * pitch + a_off + 0.3
+    straps = {"VSS": (-2.2, x_end + 0.6), "VDD": (-2.9, x_end + 1.3)}
+    for net, yl in rails.items():
+        for i, y in enumerate(yl):
+            a = pitch + a_off if i == 2 else 0.0
+            b = n * pitch + a_off if i == 2 else n * pitch
+            top.box("Metal2", -3.2, y - WV / 2, a + 0.2, y + WV / 2)
+            top.box("Metal2", b - 0.2, y - WV / 2, x_end + 1.6, y + WV / 2)
+            for xs in straps[net]:
+                top.square("Via2", xs, y, VIA)
+        for xs in straps[net]:
+            top.box("Metal3", xs - 0.20, min(yl) - VIA / 2 - VEND, xs + 0.20, max(yl) + VIA / 2 + VEND)
+    # --- ports, labelled on metal in the top cell
+    label(top, "Metal2", "start", 0.10, ys + fs["y_in"])
+    label(top, "Metal2", "stop", 0.10, yf - fs["y_in"])
+    label(top, "Metal4", "vbn_s", -1.5, ys + fs["y_bn"])
+    label(top, "Metal4", "vbp_s", -1.5, ys + fs["y_bp"])
+    label(top, "Metal4", "vbn_f", pitch + 0.5, yf - fs["y_bn"])
+    label(top, "Metal4", "vbp_f", pitch + 0.5, yf - fs["y_bp"])
+    for k in range(1, STAGES + 1):
+        label(top, "Metal4", f"q{k}", k * pitch + a_off + fa["x_q"], fa["links"]["q"])
+    label(top, "Metal3", "VSS", straps["VSS"][0], rails["VSS"][0])
+    label(top, "Metal3", "VDD", straps["VDD"][0], rails["VDD"][0])
+    top.finish()
+    print(f"pitch {pitch:.2f} um; tap wires (start, stop) {tap[1][0]:.2f} / {tap[1][1]:.2f} um")
+    return top.cell
+
 
 def main():
     out = Path(globals().get("out", os.environ.get("OUT", str(ROOT / "build" / "gds"))))

@@ -2,9 +2,11 @@
 #   make sim    the main job: the whole slice converts the 32-step ramp at tt, printing its codes
 #   make crossings  the span at the eight crossings of benches/crossings.toml, and vtc, lsb and ramp
 #               at the two crossings of review item R11: run once outside CI (doc/crossings.md)
-#   make test   builds the encoder for d_cosim, checks the co-simulation set-up, runs the
-#               measurement tests and `signoff run` on every configuration in signoff/, and
-#               prints signoff/pending (what is not met or not built yet)
+#   make layout draws the Vernier array: build/gds/silvern_vernier.gds (layout/vernier_array.py)
+#   make layout-png  doc/vernier_array.png from that GDS (committed; layout/png.py)
+#   make test   builds the encoder for d_cosim and the array's layout, checks the co-simulation
+#               set-up, runs the measurement tests and `signoff run` on every configuration in
+#               signoff/, and prints signoff/pending (what is not met or not built yet)
 
 PYTHON   ?= python3
 IVERILOG ?= iverilog
@@ -13,10 +15,15 @@ NGSPICE  ?= ngspice
 COSIM := build/cosim
 ENCODER_SV := rtl/silvern_encoder.sv
 
+KLAYOUT  ?= klayout
+# IHP's PCells (library SG13_dev) load in KLayout with the kit's technology folder on its path
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
+GDS := build/gds/silvern_vernier.gds
+
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cosim-check sim crossings pytest signoff test
+.PHONY: all cosim cosim-check sim crossings pytest signoff test layout layout-png
 
 all: test
 
@@ -31,6 +38,17 @@ $(COSIM)/silvern_encoder.vvp: $(ENCODER_SV)
 $(COSIM)/silvern_encoder_negedge.vvp: $(ENCODER_SV)
 	@mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -Wall -P silvern_encoder.CAPTURE_NEGEDGE=1 -o $@ $<
+
+# The Vernier array drawn from the kit's PCells, with the sizes of its leaf schematics.
+layout: $(GDS)
+
+$(GDS): layout/vernier_array.py cells/silvern_dstage.sp cells/silvern_arbiter.sp cells/gen_vernier.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_RUN) -rd out=$(dir $@) -r layout/vernier_array.py
+
+# The committed picture of the array (generated from the GDS; not part of the test).
+layout-png: $(GDS)
+	$(KLAYOUT_RUN) -rd gds=$(GDS) -rd png=doc/vernier_array.png -r layout/png.py
 
 # The co-simulation set-up (bridges, port order, reset, both capture edges) in plain ngspice;
 # fails unless every code read back is the expected one and no bit is unknown.
@@ -58,8 +76,8 @@ pytest:
 
 # The sign-off: only a last line of SIGNOFF PASS is signed off. The pending list is printed
 # whatever the verdict.
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending: not met or not built yet"; cat signoff/pending; exit $$status
 
-test: cosim cosim-check pytest signoff
+test: cosim layout cosim-check pytest signoff

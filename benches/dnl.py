@@ -5,7 +5,7 @@ Benches table; review table, R10): the sweep is too long for one run, so it is s
 most 4 interleaved single-thread ngspice runs (run j takes points j, j+4, j+8, ...), run side
 by side, each in its own folder under $SIGNOFF_DIR, and merged here.
 
-Circuit of each run: as the lsb bench. silvern_vernier (included from the project's cells) and
+Circuit of each run: as the lsb bench. silvern_vernier (from signoff's netlist: the drawn array, extracted) and
 silvern_bias, Iref 10 uA from the bench; start and stop are 30 ps-edge sources through 50 ohm
 and two kit inverters each, high 2 ns of every 4 ns as in the slice; each q drives a kit
 buffer. One skew a conversion of 4 ns, after 2 settling conversions at the run's first skew.
@@ -69,6 +69,7 @@ def pwl(edges_ps):
 
 
 def deck(skews, header, netlist, kit):
+    flat = runs.flat_array(netlist)
     skews = [skews[0]] * SETTLE + list(skews)
     n = len(skews)
     starts = [FIRST_EDGE_PS + i * PERIOD_PS for i in range(n)]
@@ -82,7 +83,6 @@ def deck(skews, header, netlist, kit):
 .options reltol=1e-3
 .include {netlist}
 .include {kit}
-.include {ROOT / 'cells' / 'silvern_vernier.sp'}
 vdd VDD 0 {{vdd}}
 iref VDD iref {IREF_UA}u
 xb iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias
@@ -98,7 +98,7 @@ xso2 stop so2 VDD 0 sg13g2_inv_1
 xv start stop vbn_s vbp_s vbn_f vbp_f {qs} VDD 0 silvern_vernier
 * operating-point help, as in the lsb bench: lines idle low, latches reset
 .nodeset v(start)=0 v(stop)=0 {' '.join(f'v({tap})=0' for tap in taps)}
-.nodeset {' '.join(f'v({tap[:3]}x{tap[3:]}.mid)={{vdd}}' for tap in taps)}
+.nodeset {' '.join(f'v({runs.array_net(tap[:3] + "x" + tap[3:] + ".mid", flat)})={{vdd}}' for tap in taps)}
 .nodeset {' '.join(f'v(q{k})=0 v(xv.qb{k})={{vdd}}' for k in range(1, 16))}
 * each q drives a kit cell input, as at the top
 {chr(10).join(f'xl{k} ql{k} q{k} VDD 0 sg13g2_buf_1' for k in range(1, 16))}

@@ -10,7 +10,8 @@
 * starts at its operating point). The run ends at 22 ns, so the slowest corner's line (16 x ~480 ps at ss_cold) completes.
 * power_vernier_uw is the whole array (lines and arbiters) on its own supply source; the lines
 * alone are printed by benches/stage.sp.
-.include $ROOT/cells/silvern_vernier.sp
+* silvern_vernier (the drawn array) is a listed cell: signoff supplies its extracted netlist
+* (signoff/silvern.toml and signoff/silvern_vernier.toml), or its schematic with --schematic
 .param iref_ua=10 skew_ps=450
 vdd VDD 0 {vdd}
 vddv VDDV 0 {vdd}                 $ separate supply of the array, for its power

@@ -108,6 +108,12 @@ def cosim_relative(text, folder):
 
 
 def deck(kind, j, settle, levels, env):
+    """The segment's deck, its probes below the array named as signoff's netlist names them
+    (the drawn array extracted, flat: xdut.xtdc.xa1_on; its schematic: xdut.xtdc.xa1.on)."""
+    return runs.flatten_probes(_deck(kind, j, settle, levels, env), "xdut.xtdc", runs.flat_array(env["netlist"]))
+
+
+def _deck(kind, j, settle, levels, env):
     conv = [settle] * SETTLE + list(levels) + [levels[-1]] * FLUSH
     tstop = HOLD_NS + (len(conv) - 1) * TPER_NS + 0.05
     p0, p1 = HOLD_NS + SETTLE * TPER_NS, HOLD_NS + (SETTLE + len(levels)) * TPER_NS

@@ -5,7 +5,8 @@
 * a 10 ps bridge into the encoder, which runs as RTL in Icarus through ngspice's d_cosim (R8).
 * The encoder draws nothing in ngspice; its power comes from the flow's report.
 * Build the encoder first: `make cosim` writes build/cosim/silvern_encoder_negedge.vvp.
-.include silvern_vernier.sp
+* The Vernier array (silvern_vernier) is drawn and a listed cell: it comes from signoff's netlist
+* ($SIGNOFF_NETLIST, extracted), which the benches include before this file.
 
 * encoder as d_cosim (Icarus), capture at clk fall (CAPTURE_NEGEDGE = 1): a conversion's q is
 * registered at the next clk fall, as the next conversion starts, while the arbiters' latches

@@ -85,24 +85,27 @@ STAGES = 15
 # diffusion; PG: PMOS gates, above). Jumpers: (net, device, terminal) with terminal "g" or a
 # strip index; the Metal3 jumper stands on that terminal's x and joins all the net's tracks.
 DSTAGE_PLAN = dict(
-    nmos=[("XMN1s", "mid"), ("XMN1t", "VSS"), ("XMN2r", "VSS")],
-    pmos=[("XMP1r", "VDD"), ("XMP2s", "out"), ("XMP2t", "VDD")],
+    # a tie at each end of each row: with the cell as wide as the arbiter (~19 um), ties stand
+    # <= ~10 um apart along the line rows (the plan: every <= 15 um)
+    nmos=[("XMN1s", "mid"), ("XMN1t", "VSS"), ("XMN2r", "VSS"), ("ptap", None)],
+    pmos=[("XMP1r", "VDD"), ("XMP2s", "out"), ("XMP2t", "VDD"), ("ntap", None)],
     NG={"in": 0, "vbn": 0, "out": 0, "mid": 1},
     NT={"VSS": 0, "n1": 1, "mid": 2, "out": 2},
-    PT={"VDD": 0, "p2": 1, "mid": 2, "out": 2},
+    PT={"VDD": 0, "p2": 1, "mid": 2, "out": 3},     # out one track clear of p2 over the starve device
     PG={"in": 0, "vbp": 0, "mid": 1},
-    jumpers=[("in", "@in", None), ("mid", "XMN1s", 0), ("out", "XMN2r", 1)],
+    jumpers=[("in", "@in", None), ("mid", "XMP1r", 1), ("out", "XMN2r", 1)],
 )
 ARBITER_PLAN = dict(
     nmos=[("XL1d", "VSS"), ("XL1c", "l1"), ("XM3", "on"), ("XM1", "x1"), ("XTA1", "t"), ("XTA2", "ta"),
           ("ptap", None), ("XTB2", "VSS"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
     pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPN1", "pn"),
           ("ntap", None), ("XPP1", "VDD"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
-    NG={"d": 0, "qb": 0, "q": 0, "ck": 1, "on": 2, "op": 3},
+    # gate tracks: on, d, ck, op from the row outwards, so d lies beside on and ck beside op alike
+    NG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
     NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 1, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
         "on": 3, "op": 3},
     PT={"VDD": 0, "q": 1, "pn": 1, "pp": 1, "qb": 1, "on": 2, "op": 2},
-    PG={"d": 0, "qb": 0, "q": 0, "ck": 1, "on": 2, "op": 3},
+    PG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
     # q and qb each have a left and a right part, joined on Metal4 (ARB_LINKS)
     jumpers=[("qb", "XL1d", "g"), ("q", "XL1c", 1), ("on", "XM3", 0), ("d", "XTA1", "g"),
              ("ck", "XTB1", "g"), ("op", "XM4", 1), ("qb", "XL2c", 0), ("q", "XL2d", "g")],
@@ -321,7 +324,7 @@ def draw_leaf(layout, name, devices, plan, width=None):
     jx = {}
     for net, dev, term in plan["jumpers"]:
         if dev == "@in":                       # the stage input: left of the first devices
-            x = STRAP_MARGIN - 0.45
+            x = 0.60                           # over the tie, far from the mid jumper (coupling)
         elif term == "g":
             gxs = gate_x[dev]
             x = gxs[len(gxs) // 2]

@@ -7,8 +7,10 @@ the stage. Both lines use the same stage cell at one current; they differ only i
 """
 STAGES = 15
 # dC of the slow line: one kit MIM on each slow tap; LSB = dC * V_sw / I (one current, both lines)
-MIM = "w=1.54u l=1.54u"
-MIM_WHY = "dC ~3.6 fF (2.37 um2 at ~1.5 fF/um2 + edge): sets LSB = dC * V_sw / I; 1.54u is the size that keeps the LSB within 12-30 ps and the span >= ~13.5 at every locked corner (span bench, schematic)"
+MIM = "w=1.28u l=1.28u"
+MIM_WHY = ("dC ~2.6 fF (1.64 um2 at ~1.5 fF/um2 + edge): sets LSB = dC * V_sw / I; 1.28u is the size that keeps "
+           "the LSB within 12-30 ps at every locked corner on the EXTRACTED array (lsb 13.1-27.0 ps, 18.1 at tt; "
+           "1.54u, chosen on the schematic with 1 fF tap estimates, gave 33.5-34.2 ps at ss there)")
 
 HEAD = f"""\
 * silvern_vernier — the 15-stage Vernier TDC array (drawn: a listed cell of its own).

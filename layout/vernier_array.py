@@ -42,7 +42,7 @@ GATE_C = 0.32      # gate contact centre beyond the active edge (Cnt.e 0.14 to A
 TRACK0 = 0.20      # first diffusion track: its centre above the NMOS active bottom (below the PMOS top)
 DEV_GAP = 0.45     # active to active between neighbouring devices of a row
 ROW_GAP = 1.40     # NMOS region top to PMOS active bottom (NWell 0.31 around the PMOS, N+ to NWell)
-STRAP_MARGIN = 1.70  # left strip of every cell kept for its tie; no Metal3 there
+ROW_START = 1.70  # first device's x in every cell: the tie and the stage's input jumper lie left of it
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
      "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "Via1": (19, 0), "Via2": (29, 0),
@@ -183,7 +183,7 @@ def draw_leaf(layout, name, devices, plan, width=None):
     """One leaf cell (dstage or arbiter). Returns (Drawer, facts) with the x of jumpers and the
     y of every track, for the array level."""
     dr = Drawer(layout, name)
-    x0 = STRAP_MARGIN
+    x0 = ROW_START
     # --- NMOS row: active bottoms at y = 0 -------------------------------------------------
     ptap = dr.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, 0.25, 0.0)
     strips = {"N": [], "P": []}   # (x, y1, y2, net, device)
@@ -386,7 +386,7 @@ def draw_dstage(layout, name="silvern_dstage", width=None):
     return dr, f
 
 
-def draw_arbiter(layout, name="silvern_arbiter", width=None, x_shift=0.0):
+def draw_arbiter(layout, name="silvern_arbiter", width=None):
     dr, f, strip_x, gate_x, track_y = draw_leaf(layout, name, ARBITER, ARBITER_PLAN, width)
     ty, p_top, right = f["ty"], f["p_top"], f["right"]
     bottom = ty["NG"](max(ARBITER_PLAN["NG"].values())) - 0.6
@@ -450,11 +450,10 @@ MIM_ISLAND = 0.62  # Metal5 under the TopVia1 of a MIM's top plate (TopVia1 0.42
 
 def array(layout):
     """The array: 17 columns of slow stage / arbiter / fast stage, ports labelled on metal."""
-    probe = Drawer(layout, "probe")
-    _, fs0 = draw_dstage(layout, "probe_stage")
+    _, fs0 = draw_dstage(layout, "probe_stage")      # drawn once at their own widths for the pitch
     _, fa0 = draw_arbiter(layout, "probe_arbiter")
     pitch = snap(max(fs0["right"], fa0["right"]))
-    for name in ("probe", "probe_stage", "probe_arbiter"):
+    for name in ("probe_stage", "probe_arbiter"):
         layout.delete_cell_rec(layout.cell(name).cell_index())
     st, fs = draw_dstage(layout, "vernier_stage", width=pitch)
     st.finish()
@@ -504,7 +503,9 @@ def array(layout):
         x = k * pitch + fs["x_out"]
         cx = x - MIM_ISLAND / 2 - 0.60 - side / 2
         top.pcell("cmim", {"w": f"{MIM_W}u", "l": f"{MIM_L}u"}, cx - MIM_W / 2, ys + cy - MIM_L / 2)
-        top.box("TopMetal1", cx - MIM_W / 2 + 0.14, ys + cy - 0.82, x + 0.82, ys + cy + 0.82)
+        # one TopMetal1 wire 1.64 um wide (TM1.a) from the MIM's far edge, over the PCell's own
+        # top-plate metal, to the island
+        top.box("TopMetal1", cx - MIM_W / 2, ys + cy - 0.82, x + 0.82, ys + cy + 0.82)
         top.square("Metal5", x, ys + cy, MIM_ISLAND)
         top.square("TopVia1", x, ys + cy, 0.42)
         top.via(4, x, ys + cy, pads=(0.40, 0))

@@ -7,9 +7,10 @@ skew, and a SystemVerilog encoder counts the arbiters' ones into a 4-bit code ea
 0.6 to 1.0 V through 50 ohm, clock 250 MHz with 30 ps edges, a 0.6 V reference and a 10 uA
 reference current from the bench; supply 1.08 to 1.32 V, -20 to 85 C.
 
-This is revision 2 of the first cut, schematic only: every analog block is hand-written
-transistor-level SPICE (sg13_lv, cap_cmim, rppd) with estimated wire loads; nothing is drawn
-yet. The Vernier lines run at one current from one bias diode, and the slow line's taps carry a
+This is revision 2 of the first cut: every analog block is hand-written transistor-level SPICE
+(sg13_lv, cap_cmim, rppd); the Vernier array is drawn (`layout/vernier_array.py`, the kit's
+KLayout PCells; `make layout`, picture in `doc/vernier_array.png`) and every bench that uses it
+simulates its extracted netlist, while the other blocks still carry estimated wire loads. The Vernier lines run at one current from one bias diode, and the slow line's taps carry a
 kit MIM, so the LSB is a capacitance difference over a mirrored current. The slice converts at
 tt and ff_cold; at the slow corners it gives 13 codes and decides too late for its capture
 edge (see the table and `signoff/pending`).
@@ -77,7 +78,8 @@ its verdict: only SIGNOFF PASS is signed off. While rows stand in `signoff/pendi
 is SIGNOFF OPEN at best.
 
 Also needed: ngspice 45 with the kit's OSDI models, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module (installed by `.ci/run`).
+`$PDK_ROOT`, KLayout (`klayout -zz`, for the kit's PCells), Python 3 with numpy, pytest and the
+klayout module (installed by `.ci/run`).
 
 ## Commands
 
@@ -87,6 +89,6 @@ ramp through the whole slice at tt, printing its codes:
     bash .ci/run    # set-up and the tests: pytest, signoff run on signoff/, signoff/pending
     make sim        # the main job after set-up: the ramp at tt
 
-`.ci/run` calls `make test`, the test command: it builds the encoder for d_cosim, checks the
-co-simulation, runs the measurement tests and `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` calls `make test`, the test command: it builds the encoder for d_cosim and the
+array's layout (`make layout`), checks the co-simulation, runs the measurement tests and
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -212,3 +212,37 @@ Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BEN
   of a path in d_cosim's sim_args (the Makefile already said so), and the command bench wrote the
   absolute path. Fix: the slice decks name the build by a path relative to the run's folder;
   checked with the swing at tt from a clone in a folder with capitals.
+
+## Vernier array layout (layout/vernier_array.py, signoff/silvern_vernier.toml)
+
+Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --only drc,lvs`
+(the leaf cells alone first, in a scratch configuration of kind analog listing only them).
+- **LVS refused the leaf schematics at once**: "the schematic holds ideal elements, which can't
+  be drawn: C1, C2, C3 (, C4)". The wire estimates of silvern_dstage and silvern_arbiter, and the
+  array's Cs/Cf tap estimates and Cq16, are ideal capacitors. Fix: removed; the extracted
+  netlist carries the drawn wires.
+- **pSD.b, 8 places (0.31 um notch)**: one pSD over the PMOS row, 0.18 um beyond the actives in y,
+  left notches against the PCells' own pSD, 0.30 um beyond in y. Fix: the row's pSD 0.30 um
+  beyond, one pSD for each run of PMOS between well ties (a tie must stay out of pSD).
+- **NBL.a (nBuLay under 1 um wide)**: the deck generates nBuLay under NWell wider than 3 um
+  (NWell shrunk by 1.5 um, grown by 0.5 um); the stage's 3.5 um well's generated piece and the
+  ntap1 PCell's own nBuLay left slivers 0.49 um wide. Fix: one nBuLay rectangle under the whole
+  well. Drawn under the arbiter's 2 um well too, it made Magic take a PMOS over nBuLay for a
+  pnpMPA (LVS: "pnpmpa: 1 in the layout, sg13_lv_pmos: 0"): only wells over 3 um get it.
+- **Least areas and end caps** (M1.d, M2.d, M4.d, V1.c1) on gate pads and single-point tracks,
+  and M2.b where a 0.29 um via pad stood on a 0.21 um track: gate pads 0.36 x 0.26 um with the
+  Via1 end-capped along x, tracks at least 0.70 um long, no Metal2/Metal3 pad under a via on a
+  track, Metal4 pads 0.40 um. M3.b / M5.b (0.20 um) between the supply straps and between the
+  bias lines' Metal5 risers: spread to 0.30 um.
+- **The arbiter's taps coupled unequally to its sense nodes** (extracted, first full layout,
+  commit 682a52a): the fast tap (ck) ran beside the on gate track over the whole arbiter, 2.54 fF
+  to on against the slow tap's 0.44 fF. Fix: gate tracks on, d, ck, op from each row outwards,
+  so d lies beside on and ck beside op: 2.44 / 2.84 fF. Also out one track clear of p2 over the
+  PMOS starve device (out-p2 1.33 -> 0.65 fF) and the stage's input jumper moved over its tie,
+  away from the mid jumper (in-mid 1.08 -> 0.28 fF).
+- **Open: the drawn taps carry ~12 fF each, not the 1 fF estimate.** The column pitch is the
+  arbiter's (18.94 um, 12 NMOS in one row), so each stage's output runs ~10 um to the next
+  stage's input, and the arbiter's inputs span its full height. On the extracted array at tt the
+  stages are ~45 % slower than the schematic and the LSB moved (lsb bench; doc/sizing.md, "Vernier
+  array layout"). Next: a narrower arbiter (its latch in a row of its own) to shorten the pitch,
+  then the slow-tap MIM resized on the extracted array.

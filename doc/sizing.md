@@ -479,6 +479,67 @@ the node runs on to ~0.18 V (the detector's delay) and the steering node falls l
 the sinks leave saturation. A 4u clamp gives 1.8 mV but moves the offset to 11.3 mV (its
 mismatch diverts current near the trip); kept at 2u for the offset row.
 
+## Vernier array layout
+
+Block: `layout/vernier_array.py` (`make layout` -> `build/gds/silvern_vernier.gds`), checked in
+`signoff/silvern_vernier.toml` (kind analog). The script reads w, l and ng from
+`cells/silvern_dstage.sp` and `cells/silvern_arbiter.sp` and the MIM from `cells/gen_vernier.py`,
+places one SG13_dev PCell a device, and places every wire from the devices as drawn (a width or
+finger change moves the wires; the script stops with the reason if two nets would meet).
+
+### Floor plan and hand sums
+- Leaf cell pattern: NMOS row (bottoms aligned), PMOS row (tops aligned) 1.4 um above the NMOS
+  region; gates contacted outside the rows onto Metal2 gate tracks, source/drain strips widened
+  to 0.21 um onto Metal2 diffusion tracks over the rows, Metal3 jumpers join a net's tracks
+  (pitch 0.42 um: 0.21 wide, 0.21 space). Device gap 0.45 um (active space 0.21, Metal1 strips
+  0.54 apart).
+- Stage cell width, hand: 1.7 (tie and input jumper) + 0.81 + 4.98 + 0.81 (MN1s, MN1t, MN2r) +
+  0.78 (end tie) + 4 x 0.45 = 10.9 um; height: NMOS 1.8 + 1.4 + PMOS 2.7 + gate tracks 2 x ~1.2
+  + bias lines 1.5 = ~9.8 um. Arbiter, hand: 12 NMOS (~0.81-0.95 um each) + 2 ties + 14 gaps x 0.45
+  + 1.7 + 1.2 = ~19 um wide, so the column pitch is the arbiter's: 18.94 um (script), and the
+  stage cell is stretched to it (its right half holds only the next stage's input wire and a
+  tie).
+- Array: 17 columns x 18.94 um = 322 um + supply straps = 326.4 um; rows: slow stage 9.2 +
+  gap 1.4 + arbiter 8.8 + gap 1.4 + fast stage 9.2 = 30.6 um. Area 326.4 x 30.6 = 9,990 um2
+  (signoff: silvern_vernier.area_um2 = 9991.4).
+- Substrate ties: at both ends of each stage row and at the left and middle of each arbiter's
+  NMOS row: <= ~10 um apart, so no N+ lies farther than ~9.5 um from a tie (the plan: a tie every
+  <= 15 um; LU.b allows 20 um). Measured: lub_max_um = 6.64 (layout/rules.py on the built GDS).
+- Taps (hand): each tap's wire is the stage's output jumper (~5.5 um Metal3), the link to the
+  next stage's input (~10 um Metal2 + ~7 um Metal3 jumper), its output tracks (~6 um Metal2), the
+  jog to the arbiter (~4.9 um: Metal3 and Metal2) and the arbiter's input jumper and gate tracks
+  (~8.8 um Metal3 + ~10 um Metal2): ~50 um at ~0.2 fF/um = ~10 fF, against the schematic's old
+  1 fF estimate. Extracted (Magic, "c"): 12.57 fF on slow tap 5 and 12.08 fF on fast tap 5
+  (VSS 4.90 / 4.36, the arbiter's sense node beside it 2.44 / 2.84, the other tap 1.63).
+  The slow and fast taps' jogs are equal by construction (4.93 / 4.92 um, printed by the script).
+- Measured-edge starve devices (MN1t, MP2t): both lines' stage cells are the same cell, the fast
+  row mirrored in y about the arbiter row, so the slow and fast MN1t of a column stand in the same
+  x, each at its row's edge next to the arbiter row (~12.5 um apart across it), the MP2t at the
+  far edges. Side by side in one row would need both lines in one row, and then the taps of one
+  line would cross the other line's stages.
+- Bias lines: Metal4, 0.40 um wide, over the PMOS side of each stage row (the side away from the
+  taps, which leave towards the arbiter row); the fast line's stage 0 takes vbn_s / vbp_s through
+  Metal5 left of the array (R24).
+- Slow-tap MIMs: the cap_cmim PCell (1.54 x 1.54 um, Metal5 plate 2.74 um square) over each slow
+  stage, its top plate up on TopMetal1 (1.64 um wide) to a Metal5 island over the stage's output
+  jumper, its bottom plate down to the stage's VSS track.
+
+### Extracted against schematic (lsb bench, tt)
+Commands: `signoff sim signoff/silvern_vernier.toml lsb --corner tt` (extracted array) and the
+same with `--schematic` (the array's schematic, which no longer carries wire estimates).
+
+| figure | schematic | extracted (first layout, 682a52a) | extracted (this layout) |
+|---|---|---|---|
+| lsb_ps | 17.26 | 21.13 | LSB_TT |
+| t1_mean_ps | 123.8 | 184.3 | T1_TT |
+| t2_mean_ps | ~106.4 | 163.1 | T2_TT |
+| iref_exponent | - | -0.765 | IEXP_TT |
+| power_vernier_uw | - | 619.7 | PWR_TT |
+
+The drawn wires add ~11 fF to each tap: the stages are ~45 % slower than the schematic, and the
+LSB follows the slow/fast tap difference (the MIM plus ~0.5 fF of the MIM's own wiring) over a
+larger swing of both. All corners (extracted): ALLCORNERS
+
 ## Power of the slice at tt, 1.2 V (review item R19)
 
 Each node that switches once a conversion costs C * VDD^2 * f = 0.36 uW per fF at 1.2 V and

@@ -240,9 +240,13 @@ Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --
   so d lies beside on and ck beside op: 2.44 / 2.84 fF. Also out one track clear of p2 over the
   PMOS starve device (out-p2 1.33 -> 0.65 fF) and the stage's input jumper moved over its tie,
   away from the mid jumper (in-mid 1.08 -> 0.28 fF).
+- **The locked lsb row failed at ss on the extracted array with the 1.54u MIM.** The MIM was
+  chosen on the schematic with 1 fF tap estimates; the drawn taps carry ~12.1-12.6 fF each
+  (extracted, Magic "c"), and `signoff sim signoff/silvern_vernier.toml lsb -j 2` gave 25.66 ps
+  at tt, 33.51 ss_hot, 34.17 ss_cold, 18.18 ff_cold (row 12-30 ps). Fix: 1.28u (cells/gen_vernier.py),
+  13.13-26.96 ps, 18.09 at tt: within 2 % of the schematic-era LSB at every corner.
 - **Open: the drawn taps carry ~12 fF each, not the 1 fF estimate.** The column pitch is the
   arbiter's (18.94 um, 12 NMOS in one row), so each stage's output runs ~10 um to the next
   stage's input, and the arbiter's inputs span its full height. On the extracted array at tt the
-  stages are ~45 % slower than the schematic and the LSB moved (lsb bench; doc/sizing.md, "Vernier
-  array layout"). Next: a narrower arbiter (its latch in a row of its own) to shorten the pitch,
-  then the slow-tap MIM resized on the extracted array.
+  stages are ~35 % slower than the schematic (t1 168.1 against 123.8 ps; doc/sizing.md, "Vernier
+  array layout"). Next: a narrower arbiter (its latch in a row of its own) to shorten the pitch.

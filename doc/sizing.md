@@ -510,7 +510,7 @@ finger change moves the wires; the script stops with the reason if two nets woul
   jog to the arbiter (~4.9 um: Metal3 and Metal2) and the arbiter's input jumper and gate tracks
   (~8.8 um Metal3 + ~10 um Metal2): ~50 um at ~0.2 fF/um = ~10 fF, against the schematic's old
   1 fF estimate. Extracted (Magic, "c"): 12.57 fF on slow tap 5 and 12.08 fF on fast tap 5
-  (VSS 4.90 / 4.36, the arbiter's sense node beside it 2.44 / 2.84, the other tap 1.63).
+  (VSS 4.89 / 4.36, the arbiter's sense node beside it 2.44 / 2.84, the other tap 1.63).
   The slow and fast taps' jogs are equal by construction (4.93 / 4.92 um, printed by the script).
 - Measured-edge starve devices (MN1t, MP2t): both lines' stage cells are the same cell, the fast
   row mirrored in y about the arbiter row, so the slow and fast MN1t of a column stand in the same
@@ -520,25 +520,38 @@ finger change moves the wires; the script stops with the reason if two nets woul
 - Bias lines: Metal4, 0.40 um wide, over the PMOS side of each stage row (the side away from the
   taps, which leave towards the arbiter row); the fast line's stage 0 takes vbn_s / vbp_s through
   Metal5 left of the array (R24).
-- Slow-tap MIMs: the cap_cmim PCell (1.54 x 1.54 um, Metal5 plate 2.74 um square) over each slow
+- Slow-tap MIMs: the cap_cmim PCell (1.28 x 1.28 um, Metal5 plate 2.48 um square) over each slow
   stage, its top plate up on TopMetal1 (1.64 um wide) to a Metal5 island over the stage's output
   jumper, its bottom plate down to the stage's VSS track.
 
-### Extracted against schematic (lsb bench, tt)
-Commands: `signoff sim signoff/silvern_vernier.toml lsb --corner tt` (extracted array) and the
-same with `--schematic` (the array's schematic, which no longer carries wire estimates).
+### Extracted against schematic (lsb bench)
+Commands: `signoff sim signoff/silvern_vernier.toml lsb --corner tt` (extracted array, Magic "c")
+and the same with `--schematic` (the array's schematic, which no longer carries wire estimates);
+all corners: `signoff sim signoff/silvern_vernier.toml lsb -j 2`.
 
-| figure | schematic | extracted (first layout, 682a52a) | extracted (this layout) |
-|---|---|---|---|
-| lsb_ps | 17.26 | 21.13 | LSB_TT |
-| t1_mean_ps | 123.8 | 184.3 | T1_TT |
-| t2_mean_ps | ~106.4 | 163.1 | T2_TT |
-| iref_exponent | - | -0.765 | IEXP_TT |
-| power_vernier_uw | - | 619.7 | PWR_TT |
+| at tt | schematic, MIM 1.54u | extracted, first layout (682a52a), MIM 1.54u | extracted, 8f306ed, MIM 1.54u | extracted, MIM 1.28u (as committed) |
+|---|---|---|---|---|
+| lsb_ps | 17.26 | 21.13 | 25.66 | 18.09 |
+| t1_mean_ps | 123.8 | 184.3 | 173.7 | 168.1 |
+| t2_mean_ps | 106.5 | 163.1 | 148.0 | 150.0 |
+| iref_exponent | - | -0.765 | -0.692 | -0.847 |
+| power_vernier_uw | - | 619.7 | 576.2 | 571.9 |
 
-The drawn wires add ~11 fF to each tap: the stages are ~45 % slower than the schematic, and the
-LSB follows the slow/fast tap difference (the MIM plus ~0.5 fF of the MIM's own wiring) over a
-larger swing of both. All corners (extracted): ALLCORNERS
+| lsb_ps, extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| MIM 1.54u (8f306ed) | 25.66 | 33.51 | 34.17 | 18.18 |
+| MIM 1.28u (as committed) | 18.09 | 26.24 | 26.96 | 13.13 |
+| for reference: schematic, MIM 1.54u with 1 fF tap estimates (signoff/pending, before the layout) | 17.1 | 26.8 | 27.0 | 12.5 |
+
+The drawn wires add ~11 fF to each tap: the stages are ~35 % slower than the schematic at tt,
+and the LSB follows the slow/fast tap difference over a larger load. The first layout's fast
+tap carried 0.26 fF more than its slow tap (the ck track beside on), the reworked one 0.48 fF
+less: 0.74 fF of difference moved the LSB from 21.1 to 25.7 ps at tt (~6 ps a fF) between the two
+layouts with the same MIM. With 1.54u the locked lsb row fails at both ss corners on the
+extracted array (33.5 / 34.2 ps); 1.28u (dC ~2.6 fF: 1.64 um2 x 1.5 fF/um2 + edge, hand scaling
+0.74 of the 1.54u's ~4.3 fF with its wire difference) brings every corner back to within 2 %
+of the schematic-era LSB. iref_exponent with 1.28u: -0.847 tt, -0.451 ss_hot, -0.524 ss_cold,
+-0.779 ff_cold (row -1.1 to -0.9, still missed).
 
 ## Power of the slice at tt, 1.2 V (review item R19)
 

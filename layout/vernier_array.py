@@ -16,11 +16,15 @@ How a leaf cell is drawn (dstage and arbiter alike):
   "gate tracks" there; source/drain strips (Metal1, widened to carry a Via1) reach horizontal
   Metal2 "diffusion tracks" over the row. Each net gets one track index in each region it
   touches (the tables below), and vertical Metal3 "jumpers" join a net's tracks;
-- Metal4 carries only the bias lines (over the stage rows, on the side away from the taps) and
-  the arbiter's q/qb left-right links; Metal5 and TopMetal1 only the slow-tap MIMs and the
-  vertical pieces of the bias lines at column 0.
+- Metal4 carries only the bias lines (over the stage rows, on the side away from the taps), the
+  arbiter's q/qb left-right links and the MIMs' via pads; Metal5 and TopMetal1 only the slow-tap
+  MIMs and the bias lines' risers left of the array.
 Array: slow line row (top), arbiter row, fast line row (bottom, the stage cell mirrored in y),
-17 columns (stage 0 .. 16), both rows' NMOS sides facing the arbiter row.
+17 columns (stage 0 .. 16), both rows' NMOS sides facing the arbiter row. The measured-edge
+starve devices of the two lines (MN1t, and MP2t) are as close as the three rows allow: the fast
+row is the slow row mirrored about the arbiter row, so a column's slow and fast MN1t stand at
+the same x on their rows' inner edges, across the arbiter row from each other (the distance is
+printed), and both MP2t likewise on the outer edges; no other device lies between them in x.
 """
 
 import os
@@ -192,6 +196,7 @@ def draw_leaf(layout, name, devices, plan, width=None):
     strips["N"].append((0.25 + 0.39, 0.09, 0.69, "VSS", "ptap"))
     x = x0
     n_top = 0.0
+    mid_y = {}
     for dev, first in plan["nmos"]:
         if dev == "ptap":                      # a substrate tie inside the row
             dr.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x, 0.0)
@@ -213,6 +218,7 @@ def draw_leaf(layout, name, devices, plan, width=None):
         gates["N"].append((dev, [x + g for g in gx], d["g"], d["l"]))
         act = pc.dbbox_per_layer(layout.layer(*L["Activ"]))
         n_top = max(n_top, act.top)
+        mid_y[dev] = (act.bottom + act.top) / 2
         x += act.width() + DEV_GAP
     n_right = x - DEV_GAP
     n_tracks = max(plan["NT"].values()) + 1
@@ -315,7 +321,8 @@ def draw_leaf(layout, name, devices, plan, width=None):
                 dr.square("Via1", gx, y, VIA)
                 dr.on_track(region, y, net, gx)
     # --- jumpers: Metal3 on a terminal's x, through all of the net's tracks ----------------
-    facts = dict(p_top=p_top, right=right, ty=ty, n_region_top=n_region_top, p_bottom=p_bottom)
+    facts = dict(p_top=p_top, right=right, ty=ty, n_region_top=n_region_top, p_bottom=p_bottom,
+                 mn1t_mid=mid_y.get("XMN1t", 0.0))
     strip_x = {}
     for side in "NP":
         for sx, y1, y2, net, dev in strips[side]:
@@ -556,7 +563,8 @@ def array(layout):
     label(top, "Metal3", "VSS", straps["VSS"][0], rails["VSS"][0])
     label(top, "Metal3", "VDD", straps["VDD"][0], rails["VDD"][0])
     top.finish()
-    print(f"pitch {pitch:.2f} um; tap wires (start, stop) {tap[1][0]:.2f} / {tap[1][1]:.2f} um")
+    print(f"pitch {pitch:.2f} um; tap wires (start, stop) {tap[1][0]:.2f} / {tap[1][1]:.2f} um; "
+          f"slow and fast MN1t {ys - yf - 2 * fs['mn1t_mid']:.2f} um apart (centres, same x)")
     return top.cell
 
 

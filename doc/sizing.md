@@ -553,6 +553,13 @@ extracted array (33.5 / 34.2 ps); 1.28u (dC ~2.6 fF: 1.64 um2 x 1.5 fF/um2 + edg
 of the schematic-era LSB. iref_exponent with 1.28u: -0.847 tt, -0.451 ss_hot, -0.524 ss_cold,
 -0.779 ff_cold (row -1.1 to -0.9, still missed).
 
+The slice on the extracted array (MIM 1.28u; the other blocks schematic), scratch runs at tt:
+`signoff sim signoff/silvern.toml span --corner tt` gives span_lsb 17.23 (gain 0.7783 ps/mV,
+lsb 18.07 ps; the schematic-era 18.16), and `signoff sim signoff/silvern.toml ramp --corner tt`
+gives 15 codes (code 15 not reached at 1.0 V; 16 on the schematic), no reversal,
+capture_margin 76 ps (688 on the schematic), hold_margin 1419 ps, power 0.858 mW (p_vernier
+568 uW against 414): the slower lines bring the last decisions later.
+
 ## Power of the slice at tt, 1.2 V (review item R19)
 
 Each node that switches once a conversion costs C * VDD^2 * f = 0.36 uW per fF at 1.2 V and

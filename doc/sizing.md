@@ -558,7 +558,9 @@ The slice on the extracted array (MIM 1.28u; the other blocks schematic), scratc
 lsb 18.07 ps; the schematic-era 18.16), and `signoff sim signoff/silvern.toml ramp --corner tt`
 gives 15 codes (code 15 not reached at 1.0 V; 16 on the schematic), no reversal,
 capture_margin 76 ps (688 on the schematic), hold_margin 1419 ps, power 0.858 mW (p_vernier
-568 uW against 414): the slower lines bring the last decisions later.
+568 uW against 414): the slower lines bring the last decisions later. The span at the extremes
+(`signoff sim signoff/silvern.toml span --corner ss_cold,ff_cold -j 1`): 13.04 at ss_cold (lsb
+26.95 ps) and 24.85 at ff_cold (lsb 13.14 ps), against 13.0 and 26.2 before the layout.
 
 ## Power of the slice at tt, 1.2 V (review item R19)
 

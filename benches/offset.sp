@@ -29,7 +29,7 @@ xl1f l0f l1f vbn_f vbp_f VDD 0 silvern_dstage    $ fast stage 1
 * replica detector for the static trip (same devices as the cell's detector, same vbp_det)
 vgr grep 0 PWL(0 0.6 2n 0.6 14n 0.2)
 xrd dnrep grep 0 0 sg13_lv_nmos w=6u l=0.25u ng=4
-xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=2.8u l=0.5u
+xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=5.6u l=0.5u
 xrg pgrep 0 VDD VDD sg13_lv_pmos w=2u l=0.13u
 xrfb dnrep o1rep pgrep VDD sg13_lv_pmos w=0.3u l=0.13u
 xri1p o1rep dnrep VDD VDD sg13_lv_pmos w=0.3u l=0.13u

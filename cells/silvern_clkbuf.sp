@@ -19,5 +19,6 @@ XMP3 smp_b c VDD VDD sg13_lv_pmos w=6u l=0.13u   $ smp_b edge ~25 ps into ~12 fF
 XMN3 smp_b c VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2:1 P:N, symmetric edges
 C1 a VSS 0.5f      $ wire estimate: stage 1 to stage 2, ~5 um
 C2 smp VSS 1f      $ wire estimate: buffer output stub, ~10 um
-C3 smp_b VSS 1f    $ wire estimate: buffer output stub, ~10 um
+C3 smp_b VSS 1f
+XC3 smp_b VSS cap_cmim w=1.5u l=1.5u
 .ends silvern_clkbuf

@@ -65,7 +65,7 @@ XCebr enbr VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for 
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip
 * the NMOS is off, so the detector draws current only from conversion start to its own trip.
 XMdr dnr nr VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
-XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=2.8u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
+XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
 XMgr pgr smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~40 mV drop at 56 uA, small load on smp
 XMfbr dnr o1r pgr VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
 XMi1pr o1r dnr VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)
@@ -123,7 +123,7 @@ XCebi enbi VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for 
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip
 * the NMOS is off, so the detector draws current only from conversion start to its own trip.
 XMdi dni ni VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
-XMpui dni vbp_det pgi VDD sg13_lv_pmos w=2.8u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
+XMpui dni vbp_det pgi VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 11x, ~56 uA; 1.4 um2 so its current mismatch (~1.2%) stays a small part of the delay skew (l=0.13u w=0.7u gave 17 mV offset sigma)
 XMgi pgi smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~40 mV drop at 56 uA, small load on smp
 XMfbi dni o1i pgi VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
 XMi1pi o1i dni VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)

@@ -4,7 +4,7 @@
 * Loads (silvern_vtc, both halves): smp ~8 fF (bootstrap X-node switches, steering NORs, wire),
 * smp_b ~12 fF (TG PMOS gates, bootstrap discharge switches, wire).
 * Operating point (tt, 1.2 V, 250 MHz, 30 ps input edges, benches/vtc.sp, schematic): clk->smp 75 ps
-* (ss 113, ff 52), smp edge 32 ps (20-80 %), smp_b ~one gate after smp; 47 uW (ff_cold 59 uW).
+* (ss 113.5, ff 51.7), smp edge 33.8 ps (20-80 %), smp_b ~one gate after smp; 48.5 uW (ff_cold 60.4 uW).
 .subckt silvern_clkbuf clk smp smp_b VDD VSS
 * stage 1: small, so the bench's clock sees ~2 fF; fan-out ~3 into stage 2
 XMP1 a clk VDD VDD sg13_lv_pmos w=3u l=0.13u     $ 2:1 P:N for a mid-rail threshold
@@ -19,6 +19,6 @@ XMP3 smp_b c VDD VDD sg13_lv_pmos w=6u l=0.13u   $ smp_b edge ~25 ps into ~12 fF
 XMN3 smp_b c VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2:1 P:N, symmetric edges
 C1 a VSS 0.5f      $ wire estimate: stage 1 to stage 2, ~5 um
 C2 smp VSS 1f      $ wire estimate: buffer output stub, ~10 um
-C3 smp_b VSS 1f
-XC3 smp_b VSS cap_cmim w=1.5u l=1.5u
+C3 smp_b VSS 1f    $ wire estimate: buffer output stub, ~10 um
+XC3 smp_b VSS cap_cmim w=1.5u l=1.5u $ ~3.4 fF: smp_b's Miller overshoot (c rising) 44 -> ~35 mV above VDD, so the input node, resting near 0 V after a 1.0 V conversion, stays within 1.32 V of the switch's gate (stress_v, R16); clk->smp unchanged
 .ends silvern_clkbuf

@@ -167,6 +167,45 @@ Runs of a helper's clone, schematic, `signoff sim signoff/silvern.toml vtc|offse
   triode (its Vt reached the sink current); a 4u clamp cut the kick to 1.8 mV but raised the
   offset to 11.3 mV.
 
+## VTC, third pass (scratch clone)
+
+Detector runs: a copy of benches/vtc.sp with dn and o1 saved (build/scratch, not committed), tt,
+schematic, det_delay_ps as the bench computes it; on the second pass's circuit (56 uA source, 294 ps)
+unless marked [112 uA] (the kept source, 232 ps):
+- Detector source and NMOS both doubled (112 uA, 12u ng=8): 316 ps (294 before): dn's
+  capacitance grows with the current, and the node's with the gate.
+- Stronger first inverter (NMOS 3u/0.13u, PMOS 0.6u): 331 ps; stronger regeneration PMOS 1.5u:
+  321 ps; [112 uA] first inverter with a current-source pull-up from vbp_det: 232 / 219 ps; [112 uA]
+  o1 buffered by two inverters so it drives one small gate: 269 ps. Each moves the cost onto dn.
+- NMOS clamp on dn with its gate on o1 (1u / 2u / 3u with a 6u rail switch): 200 / 206 / 201 ps.
+  It holds dn near 0.4 V but acts as a follower: o1 then falls with the node at ~0.8 V/V until the
+  clamp's current is gone. It also emptied pg in sampling.
+- Clamp on dn from a fixed gate: vclamp (0.74 V) 265 ps; ideal sources 0.85 / 0.95 V: 243 / 217 ps;
+  [112 uA] 0.9 / 1.0 V: 182 / 163 ps. At 1.0 V dn rests within ~50 mV of the first inverter's
+  threshold, and the clamp supplies the detector NMOS's excess current, ~0.3-0.4 mA through the
+  ramp (~50 uW). A bias that tracks that threshold at every corner was not built.
+- Cascode under dn (gate vclamp) with the 0.95 V clamp: 204 ps (its source sat at 0.12 V: the
+  NMOS was in triode at the trip).
+- [112 uA] A 2 / 4 fF MIM from o1 back to the node (regeneration through the node): 237 / 245 ps: it
+  adds node capacitance, so the ramp is slower, and acts only once o1 already moves.
+- Kept: the source alone doubled (w=2.8u -> 5.6u, 112 uA): 232 ps tt, 319 ps ss_hot (row 150: not
+  met); 3x (8.4u, NMOS 8u) gave 244 ps and moves the trip past 0.5 V at ss_cold.
+
+Offset runs: `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`, schematic:
+- Source doubled: 12.43 -> 10.75 mV (kept).
+- Then clamp XMcl 2u -> 1u: 10.65 mV, but vbn_kick 4.0 -> 5.75 mV: not kept.
+- Sink units 2u/2u (same W/L): 11.48 mV; they carry ~25 % more current, so the gain moved.
+- Cascode 8u -> 16u (ng=4): 11.84 mV.
+- Dummy drain XMdm 1u/0.13u -> 2u/0.5u: 14.08 mV (with the first inverter's NMOS 2.5u/0.3u as
+  well: 13.73 mV, delay 247 ps); -> 2u/0.13u: 11.41 mV. Its sensitivity at tt is 0.27 mV/mV
+  (10.8 mV sigma_Vt at 1u/0.13u), yet a larger one makes the offset worse: it sets the steering
+  node's rest voltage, and the first-order table (doc/sizing.md, VTC) does not hold there.
+  Not understood yet.
+
+Stress: stress_v 1.32007 V at ff_cold was the input node at 0.044 V against smp_b's overshoot to
+1.364 V at the start of sampling (not the quiet rail). A 3.4 fF MIM on smp_b: 1.3200 V (the
+supply; largest device pair 1.3193 V), err at ss_cold -1.74 mV, clk->smp unchanged.
+
 ## Revision 2: integration (cells as landed)
 
 Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BENCH --corner ...`.

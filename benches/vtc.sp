@@ -57,7 +57,7 @@ xrp dnrep vbp_det pgrep VDD sg13_lv_pmos w=5.6u l=0.5u
 xrg pgrep 0 VDD VDD sg13_lv_pmos w=2u l=0.13u
 xrfb dnrep o1rep pgrep VDD sg13_lv_pmos w=0.3u l=0.13u
 xri1p o1rep dnrep VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xri1n o1rep dnrep 0 0 sg13_lv_nmos w=1.5u l=0.18u
+xri1n o1rep dnrep 0 0 sg13_lv_nmos w=2u l=0.25u
 * replica sink unit: the current of one of the 13 units at the mid-ramp drain voltage
 xrs drs vbn_vtc 0 0 sg13_lv_nmos w=1u l=1u
 vrsk drs 0 0.75

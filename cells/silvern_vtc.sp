@@ -10,11 +10,11 @@
 * dt = C_node (vin - vref) / I_sink later. Both outputs return low in sampling.
 * Operating point (tt, 1.2 V, 27 C, Iref 10 uA; benches/vtc.sp and benches/offset.sp, schematic,
 * third pass): sink 13 x 5.5 uA (replica at 0.75 V drain); node ~57 fF (5.7 fF MIM + ~22 fF detector
-* gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF wire) -> 0.798 ps/mV; trip
-* 0.431 V, headroom 168 mV; nref_start 0.599 V; err -1.89 mV (ss_cold -1.74 mV); detector ~112 uA,
-* delay 232 ps from trip to start at tt, 319 ps at ss_hot (above its 150 ps budget); vbn kick 4.0 mV;
-* 204.6 uW; stress_v 1.3200 V at ff_cold (the supply itself; every device pair <= 1.3193 V); offset
-* sigma 10.75 mV (30 samples, seed 1). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
+* gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF wire) -> 0.791 ps/mV; trip
+* 0.431 V, headroom 168 mV; nref_start 0.599 V; err -1.89 mV (ss_cold -1.82 mV); detector ~112 uA,
+* delay 237 ps from trip to start at tt, 324 ps at ss_hot (above its 150 ps budget); vbn kick 4.0 mV;
+* 207.1 uW; stress_v 1.3200 V at ff_cold (the supply itself; device pairs below it); offset sigma
+* 10.46 mV (30 samples, seed 1). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
 * The input half repeats the reference half line for line; only the source and output differ.
 .subckt silvern_vtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
 * ---------------- reference half: vref -> node nr -> start ----------------
@@ -65,11 +65,11 @@ XCebr enbr VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for 
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip
 * the NMOS is off, so the detector draws current only from conversion start to its own trip.
 XMdr dnr nr VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
-XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 22x, ~112 uA: dn charges twice as fast (delay 294 -> 232 ps at tt) and 2.8 um2 halves its current mismatch (offset 12.4 -> 10.8 mV); trip rises only 8 mV (weak inversion); 2.8u gave 294 ps
+XMpur dnr vbp_det pgr VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 22x, ~112 uA: dn charges twice as fast (delay 294 -> 232 ps at tt) and 2.8 um2 halves its current mismatch (offset 12.43 -> 10.75 mV); trip rises only 8 mV (weak inversion); 2.8u gave 294 ps
 XMgr pgr smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~55 mV drop at 112 uA, small load on smp
 XMfbr dnr o1r pgr VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
 XMi1pr o1r dnr VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)
-XMi1nr o1r dnr VSS VSS sg13_lv_nmos w=1.5u l=0.18u  $ pulls o1 down as dn passes ~0.5 V; 0.27 um2 (sigma Vt 7.5 mV over dn's ~5 mV/ps: ~1.5 ps of skew)
+XMi1nr o1r dnr VSS VSS sg13_lv_nmos w=2u l=0.25u  $ pulls o1 down as dn passes ~0.5 V; 0.5 um2 (sigma Vt 5.5 mV; 0.32 mV of offset a mV of its Vt, dn ~3.6 mV/ps): 1.5u/0.18u gave 10.75 mV offset and 232 ps, 3u/0.25u 10.37 mV and 245 ps
 XMi2pr start o1r VDD VDD sg13_lv_pmos w=2u l=0.13u    $ output driver: line's dummy stage 0 (~8 fF) plus wire, ~40 ps from o1 to start at tt
 XMi2nr start o1r VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ returns start low in sampling
 XMo2pr o2r o1r VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ private copy of start for the steering NOR, so start carries only the line's load
@@ -123,11 +123,11 @@ XCebi enbi VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for 
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip
 * the NMOS is off, so the detector draws current only from conversion start to its own trip.
 XMdi dni ni VSS VSS sg13_lv_nmos w=6u l=0.25u ng=4 $ 1.5 um2 (sigma Vt 3.2 mV); l=0.25u: ~0.1 V lower Vt than 0.13u, trip 0.42 V tt / 0.49 V ss_cold at ~56 uA; ng=4 halves its drain on dn; ~22 fF, most of the non-MIM node
-XMpui dni vbp_det pgi VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 22x, ~112 uA: dn charges twice as fast (delay 294 -> 232 ps at tt) and 2.8 um2 halves its current mismatch (offset 12.4 -> 10.8 mV); trip rises only 8 mV (weak inversion); 2.8u gave 294 ps
+XMpui dni vbp_det pgi VDD sg13_lv_pmos w=5.6u l=0.5u $ current source, same L as the bias's w=0.25u l=0.5u diode (5 uA): 22x, ~112 uA: dn charges twice as fast (delay 294 -> 232 ps at tt) and 2.8 um2 halves its current mismatch (offset 12.43 -> 10.75 mV); trip rises only 8 mV (weak inversion); 2.8u gave 294 ps
 XMgi pgi smp VDD VDD sg13_lv_pmos w=2u l=0.13u      $ rail switch, off in sampling: ~55 mV drop at 112 uA, small load on smp
 XMfbi dni o1i pgi VDD sg13_lv_pmos w=0.3u l=0.13u   $ weak regeneration once o1 falls; from pg, so the rail switch resets it in sampling
 XMi1pi o1i dni VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ first inverter, NMOS-heavy: switches early on dn's rise; small gate on dn (~2 fF)
-XMi1ni o1i dni VSS VSS sg13_lv_nmos w=1.5u l=0.18u  $ pulls o1 down as dn passes ~0.5 V; 0.27 um2 (sigma Vt 7.5 mV over dn's ~5 mV/ps: ~1.5 ps of skew)
+XMi1ni o1i dni VSS VSS sg13_lv_nmos w=2u l=0.25u  $ pulls o1 down as dn passes ~0.5 V; 0.5 um2 (sigma Vt 5.5 mV; 0.32 mV of offset a mV of its Vt, dn ~3.6 mV/ps): 1.5u/0.18u gave 10.75 mV offset and 232 ps, 3u/0.25u 10.37 mV and 245 ps
 XMi2pi stop o1i VDD VDD sg13_lv_pmos w=2u l=0.13u    $ output driver: line's dummy stage 0 (~8 fF) plus wire, ~40 ps from o1 to stop at tt
 XMi2ni stop o1i VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ returns stop low in sampling
 XMo2pi o2i o1i VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ private copy of stop for the steering NOR, so stop carries only the line's load

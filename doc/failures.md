@@ -195,6 +195,10 @@ Offset runs: `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -
 - Source doubled: 12.43 -> 10.75 mV (kept).
 - Then clamp XMcl 2u -> 1u: 10.65 mV, but vbn_kick 4.0 -> 5.75 mV: not kept.
 - Sink units 2u/2u (same W/L): 11.48 mV; they carry ~25 % more current, so the gain moved.
+- Detector NMOS 6u -> 8u with a 14th sink unit per half (gain 0.849, delay 269 ps): 11.56 mV (the
+  added units also reshuffle the draws).
+- First inverter's NMOS 1.5u/0.18u -> 2u/0.25u: 10.46 mV, 237 ps (kept); -> 3u/0.25u: 10.37 mV,
+  245 ps.
 - Cascode 8u -> 16u (ng=4): 11.84 mV.
 - Dummy drain XMdm 1u/0.13u -> 2u/0.5u: 14.08 mV (with the first inverter's NMOS 2.5u/0.3u as
   well: 13.73 mV, delay 247 ps); -> 2u/0.13u: 11.41 mV. Its sensitivity at tt is 0.27 mV/mV

@@ -351,10 +351,11 @@ Hand sums first (tt, 1.2 V):
   At the trip the NMOS current halves in ~50 mV of node (gm/I ~ 14 /V, gm ~ 1.6 mS), so the net
   current into dn builds with tau = 1 / (14 /V x 1.25 mV/ps) ~ 57 ps. dn carries C_dn ~ 20 fF
   (NMOS drain and Cgd, source drain, first inverter's gate with its Miller part; read back from
-  dn's 3.6 mV/ps at ~75 uA net) and must rise dV ~ 0.5 V (0.14 V when the node passes the trip to
+  dn's 3.6 mV/ps at ~75 uA net, with the first inverter's NMOS at 1.5u/0.18u) and must rise dV ~ 0.5 V (0.14 V when the node passes the trip to
   ~0.65 V where o1, with its ~10 fF of fan-out, crosses mid-rail):
       t_dn ~ tau + C_dn dV / I_p = 57 + 20 fF x 0.5 V / 112 uA = 57 + 89 = 146 ps
       + o1 ~40 ps + start ~45 ps  ->  ~230 ps        bench det_delay_ps: 231.7 ps
+  (232 ps with the first inverter's NMOS at 1.5u/0.18u; the kept 2u/0.25u adds ~1.5 fF: 236.8 ps)
   With 56 uA (second pass) the same sum gives 57 + 178 + 85 ~ 320 ps (bench 294). For 150 ps at
   ss_hot (1.38x tt) the detector needs ~110 ps at tt: C_dn dV / I_p <= ~20 ps, i.e. four times
   the current a fF, or dn held within ~0.1 V of the next threshold before the trip. Neither is
@@ -362,19 +363,20 @@ Hand sums first (tt, 1.2 V):
 - Offset (sigma of the difference of the two halves, Pelgrom sigma_Vt = A_VT / sqrt(WL), A_VT
   3.9 mV um NMOS, 2.2 mV um PMOS from the kit's mismatch file). Sensitivity: the input-referred
   offset moved by a +5 mV gate shift of one device (or of all 13 sink units) of the input half,
-  offset deck at tt, no mismatch (build/scratch/sens.py, not committed):
+  offset deck at tt, no mismatch (build/scratch/sens.py, not committed; on the circuit with the
+  first inverter's NMOS at 1.5u/0.18u):
 
 | device (input half) | W x L | sigma_Vt | d vos / d Vt | part, mV |
 |---|---|---|---|---|
 | detector NMOS XMd | 6u x 0.25u | 3.18 mV | 1.19 | 3.8 |
 | dummy drain XMdm | 1u x 0.13u | 10.8 mV | 0.27 | 2.9 |
-| first inverter NMOS XMi1n | 1.5u x 0.18u | 7.5 mV | 0.32 | 2.4 |
+| first inverter NMOS XMi1n | 1.5u x 0.18u (kept: 2u x 0.25u) | 7.5 mV (5.5) | 0.32 | 2.4 (1.8) |
 | 13 sink units XMk (together) | 13 x 1u x 1u | 1.08 mV | 2.17 | 2.3 |
 | steering switch XMen | 2u x 0.13u | 7.6 mV | 0.22 | 1.6 |
 | detector source XMpu | 5.6u x 0.5u | 1.31 mV | 1.13 | 1.5 |
 | cascode, clamp, rail switch, output PMOS, sampling switch | | | | 0.7, 0.6, 0.3, 0.4, 0.1 |
 | **one half, RSS** | | | | **6.3** |
-| **two halves (x sqrt 2)** | | | | **9.0** (bench 10.75; mobility and W/L draws not counted) |
+| **two halves (x sqrt 2)** | | | | **9.0** (bench 10.75; mobility and W/L draws not counted); with XMi1n 2u x 0.25u 8.6 (bench 10.46) |
 
   The plan's 7 mV needs about 4.9 mV a half: the detector NMOS at ~4.5 um2 (2.2 mV), the first
   inverter at ~1 um2 and the sinks at ~4x their area would reach it, but each adds node or dn
@@ -383,20 +385,20 @@ Hand sums first (tt, 1.2 V):
 
 | figure (third pass) | tt | ss_hot | ss_cold | ff_cold | target |
 |---|---|---|---|---|---|
-| gain_ps_per_mv | 0.798 | 0.883 | 0.899 | 0.843 | 0.78 +- 5 % at tt (met) |
-| det_delay_ps | 231.7 | 319.1 | 292.3 | 230.2 | <= 150 (not met) |
-| err_ref_mv / err_in_mv | -1.89 / -1.89 | -1.48 / -1.47 | -1.66 / -1.74 | -2.48 / -2.48 | +-2 at ss_cold (met) |
-| trip_v / headroom_mv | 0.431 / 168 | 0.486 / 114 | 0.500 / 101 | 0.430 / 172 | 0.3-0.5 / >= 100 |
+| gain_ps_per_mv | 0.791 | 0.881 | 0.895 | 0.836 | 0.78 +- 5 % at tt (met) |
+| det_delay_ps | 236.8 | 324.4 | 295.6 | 234.6 | <= 150 (not met) |
+| err_ref_mv / err_in_mv | -1.89 / -1.89 | -1.47 / -1.47 | -1.71 / -1.82 | -2.48 / -2.48 | +-2 at ss_cold (met) |
+| trip_v / headroom_mv | 0.431 / 168 | 0.488 / 112 | 0.500 / 100.4 | 0.430 / 172 | 0.3-0.5 / >= 100 (at the edge at ss_cold) |
 | nref_start_v | 0.599 | 0.600 | 0.600 | 0.602 | within 10 mV |
-| vbn_kick_mv | 4.0 | 3.5 | 4.3 | 4.5 | <= 2 (not met) |
-| stress_v | 1.204 | 1.088 | 1.111 | 1.3200 | <= 1.32 at ff_cold (met: the supply itself; device pairs <= 1.3193) |
-| vtc_uw | 204.6 | 177.9 | 159.8 | 233.5 | <= 200 at tt (4.6 over) |
+| vbn_kick_mv | 4.0 | 3.5 | 4.3 | 4.6 | <= 2 (not met) |
+| stress_v | 1.204 | 1.088 | 1.108 | 1.3200 | <= 1.32 at ff_cold (met: the supply itself; device pairs <= 1.3193) |
+| vtc_uw | 207.1 | 179.8 | 161.7 | 236.9 | <= 200 at tt (7.1 over) |
 | clk_smp_ps / clkbuf_uw | 75.0 / 48.5 | 113.5 / 38.5 | 113.6 / 38.6 | 51.7 / 60.4 | <= 80 ps, <= 60 uW |
-| c_node_ff | 57.1 | 67.1 | 65.3 | 60.7 | |
+| c_node_ff | 57.1 | 67.2 | 65.4 | 60.7 | |
 
-Offset (30 samples, tt): **10.75 mV** (row 10 mV: missed; second pass 12.43). det_skew_ps sigma
-5.40 ps (7.64 before). Span (gain x 400 mV / LSB, with the lines as they stand): 18.61 tt, 13.19 ss_hot, 13.32 ss_cold,
-27.04 ff_cold (second pass 18.16 / 13.27 / 13.01 / 26.17): the gain moves 1.13x over the corners, the LSB 2.2x.
+Offset (30 samples, tt): **10.46 mV** (row 10 mV: missed; second pass 12.43; 10.75 with the first
+inverter's NMOS at 1.5u/0.18u). det_skew_ps sigma 5.17 ps (7.64 before). Span (gain x 400 mV / LSB, with the lines as they stand): 18.45 tt, 13.15 ss_hot, 13.26 ss_cold,
+26.81 ff_cold (second pass 18.16 / 13.27 / 13.01 / 26.17): the gain moves 1.13x over the corners, the LSB 2.2x.
 Stress: stress_v at ff_cold was smp_b's Miller overshoot (1.364 V, as its driver's input rises at
 the start of sampling) over the input node resting at 0.044 V (a 1.0 V conversion leaves it near
 0.1 V, and the 1.0 -> 0.6 V input step couples it down through the switch's well): 1.32007 V. A

@@ -204,7 +204,8 @@ Offset runs: `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -
   well: 13.73 mV, delay 247 ps); -> 2u/0.13u: 11.41 mV. Its sensitivity at tt is 0.27 mV/mV
   (10.8 mV sigma_Vt at 1u/0.13u), yet a larger one makes the offset worse: it sets the steering
   node's rest voltage, and the first-order table (doc/sizing.md, VTC) does not hold there.
-  Not understood yet.
+  With the kept first inverter, smaller ones: 0.6u/0.13u 10.36 mV, 0.3u/0.13u 10.92 mV (kept 1u:
+  10.46 mV). Not understood yet.
 
 Stress: stress_v 1.32007 V at ff_cold was the input node at 0.044 V against smp_b's overshoot to
 1.364 V at the start of sampling (not the quiet rail). A 3.4 fF MIM on smp_b: 1.3200 V (the

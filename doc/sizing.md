@@ -399,6 +399,9 @@ Hand sums first (tt, 1.2 V):
 Offset (30 samples, tt): **10.46 mV** (row 10 mV: missed; second pass 12.43; 10.75 with the first
 inverter's NMOS at 1.5u/0.18u). det_skew_ps sigma 5.17 ps (7.64 before). Span (gain x 400 mV / LSB, with the lines as they stand): 18.45 tt, 13.15 ss_hot, 13.26 ss_cold,
 26.81 ff_cold (second pass 18.16 / 13.27 / 13.01 / 26.17): the gain moves 1.13x over the corners, the LSB 2.2x.
+Slice at tt with the third pass (`signoff sim signoff/silvern.toml ramp --corner tt -j 2`, then `swing`,
+schematic): 16 codes, 0 reversals, power 0.717 mW (VTC 213.3 uW; integration 0.704), capture
+margin 801.5 ps, vin_code1_v 0.626 V; swing wrong_codes 2 (as before), power 0.732 mW.
 Stress: stress_v at ff_cold was smp_b's Miller overshoot (1.364 V, as its driver's input rises at
 the start of sampling) over the input node resting at 0.044 V (a 1.0 V conversion leaves it near
 0.1 V, and the 1.0 -> 0.6 V input step couples it down through the switch's well): 1.32007 V. A

@@ -47,10 +47,10 @@ xso2 stop so2 VDD 0 sg13g2_inv_1
 * slow line piece (start edge), as slow stages 0, 1, 2 of the array
 xs0 start s0 vbn_s vbp_s VDD 0 silvern_dstage   $ stage ahead of the tap (slow bias): tap stage's real driver
 xs1 s0 d vbn_s vbp_s VDD 0 silvern_dstage      $ tap stage: its output is the arbiter's d
-xsm0 s0 0 cap_cmim w=1.54u l=1.54u               $ slow tap dC on the stage ahead's output (as slow taps 1..16)
-xsm1 d 0 cap_cmim w=1.54u l=1.54u                $ slow tap dC on d, as in the array
+xsm0 0 s0 0 0 sg13_lv_nmos w=1u l=0.47u               $ slow tap dC on the stage ahead's output (as slow taps 1..16) (NMOS gate capacitor)
+xsm1 0 d 0 0 sg13_lv_nmos w=1u l=0.47u                $ slow tap dC on d, as in the array (NMOS gate capacitor)
 xs2 d s2 vbn_s vbp_s VDD 0 silvern_dstage      $ next stage of the line: part of the d tap load
-xsm2 s2 0 cap_cmim w=1.54u l=1.54u               $ slow tap dC on the next tap
+xsm2 0 s2 0 0 sg13_lv_nmos w=1u l=0.47u               $ slow tap dC on the next tap (NMOS gate capacitor)
 cd d 0 1f                                          $ wire estimate: tap to arbiter, as in the array
 cs2 s2 0 1f                                        $ wire estimate on the next tap (its own arbiter left out)
 * fast line piece (stop edge), as fast stages 0, 1, 2 of the array

@@ -42,8 +42,8 @@ xnsa ons nsck nsq nsqb VDD 0 silvern_arbiter             $ arbiter d input on th
 vnsck nsck 0 0                                           $ that arbiter's ck held low (precharge)
 cns ons 0 1f                                             $ wire estimate: tap to arbiter, as in the array
 cnsn nsn 0 1f                                            $ wire estimate on the next tap
-xmns ons 0 cap_cmim w=1.54u l=1.54u                  $ slow tap dC, as in the array
-xmnsn nsn 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC on the next tap
+xmns 0 ons 0 0 sg13_lv_nmos w=1u l=0.47u                  $ slow tap dC, as in the array (NMOS gate capacitor)
+xmnsn 0 nsn 0 0 sg13_lv_nmos w=1u l=0.47u                 $ slow tap dC on the next tap (NMOS gate capacitor)
 * fast line stage
 ibf VDD ibf 10u
 xbf ibf vbn_vtc_f vbp_det_f vbn_lfs vbp_lfs vbn_lf vbp_lf VDD 0 silvern_bias
@@ -68,14 +68,14 @@ xp2 p3 p2 VDD 0 sg13g2_inv_1
 xts0 p3 tsi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test
 xtsia tsi tsck tsiq tsiqb VDD 0 silvern_arbiter          $ arbiter input on that tap
 cts0 tsi 0 1f                                            $ wire estimate
-xmts0 tsi 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC, as in the array
+xmts0 0 tsi 0 0 sg13_lv_nmos w=1u l=0.47u                 $ slow tap dC, as in the array (NMOS gate capacitor)
 xts tsi tso vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage under test (slow line), transient copy
 xtsn tso tsn vbn_lt vbp_lt VDD 0 silvern_dstage          $ next stage of the line
 xtsa tso tsck tsq tsqb VDD 0 silvern_arbiter             $ arbiter d input on the tap
 cts tso 0 1f                                             $ wire estimate
 ctsn tsn 0 1f                                            $ wire estimate on the next tap
-xmts tso 0 cap_cmim w=1.54u l=1.54u                  $ slow tap dC, as in the array
-xmtsn tsn 0 cap_cmim w=1.54u l=1.54u                 $ slow tap dC on the next tap
+xmts 0 tso 0 0 sg13_lv_nmos w=1u l=0.47u                  $ slow tap dC, as in the array (NMOS gate capacitor)
+xmtsn 0 tsn 0 0 sg13_lv_nmos w=1u l=0.47u                 $ slow tap dC on the next tap (NMOS gate capacitor)
 vtsck tsck 0 0                                           $ the two arbiters' ck held low
 * fast line
 xtf0 p3 tfi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test

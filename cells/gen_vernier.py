@@ -3,13 +3,18 @@
 
 Run: python3 cells/gen_vernier.py > cells/silvern_vernier.sp
 The sizes live in the leaf cells (silvern_dstage, silvern_arbiter); this script only repeats
-the stage. Both lines use the same stage cell at one current; they differ only in a MIM on each slow tap.
+the stage. Both lines use the same stage cell at one current; they differ only in a gate capacitor dC on each slow tap.
 """
 STAGES = 15
 WIRE_FF = 1  # wire estimate per tap: ~12 um of Metal2 to its arbiter on an ~8 um pitch
-# dC of the slow line: one kit MIM on each slow tap; LSB = dC * V_sw / I (one current, both lines)
-MIM = "w=1.54u l=1.54u"
-MIM_WHY = "dC ~3.6 fF (2.37 um2 at ~1.5 fF/um2 + edge): sets LSB = dC * V_sw / I; 1.54u is the size that keeps the LSB within 12-30 ps and the span >= ~13.5 at every locked corner (span bench, schematic)"
+# dC of the slow line: one kit NMOS used as a gate capacitor on each slow tap (drain, source and
+# body on VSS). It takes charge only above its own threshold, Cox W L (V_eff - Vt), while the next
+# stage trips at V_eff ~ Vt + Vov + Vdsat (its NMOS switch over its starve device): the threshold
+# cancels, so LSB = Cox W L (V_eff - Vt) / I moves with the starve current, not with the logic
+# speed, and carries no MIM corner (+-10 %). A MIM of 1.54u (the second attempt) moved the LSB
+# 1.57x from tt to ss_cold and 0.73x to ff_cold; this cap 1.24x and 0.90x (stage bench, schematic).
+DC = "sg13_lv_nmos w=1u l=0.47u"
+DC_WHY = "dC: NMOS gate cap, 0.47 um2 (~6 fF in inversion, none below Vt): LSB ~18.5 ps at tt for span ~17 (span bench)"
 
 HEAD = f"""\
 * silvern_vernier — the 15-stage Vernier TDC array (the drawn unit array's parent; not a listed cell).
@@ -17,17 +22,16 @@ HEAD = f"""\
 * Ports: start stop vbn_s vbp_s vbn_f vbp_f q1 q2 ... q15 VDD VSS
 * start enters the slow line (silvern_dstage on vbn_s/vbp_s, delay t1 a stage), stop the fast line
 * (the same cell on vbn_f/vbp_f, the same current I from one diode, t2); each slow tap 1..16 carries
-* a kit MIM dC to VSS, so t1 - t2 = dC * V_sw / I = LSB. Arbiter k compares slow tap k (d)
+* a gate capacitor dC (a kit NMOS, gate on the tap, the rest on VSS), so t1 - t2 = Cox W L (V_eff - Vt) / I = LSB. Arbiter k compares slow tap k (d)
 * with fast tap k (ck): q_k = 1 when the start
 * edge still leads after k stages, i.e. when the start-stop skew exceeds k*(t1 - t2) plus the
 * arbiters' common offset. Dummy stage 0 gives stage 1 a real stage as its driver; both dummy
 * stages 0 run on the slow line's bias, so they have equal delay and T_k = k*LSB (R24). Dummy stage 16
 * loads tap 15 like every other tap, and its own taps carry an arbiter-input dummy (R7).
 * Operating point: tt, 1.2 V, line bias from silvern_bias at Iref 10 uA.
-* The MIMs: top plate (PLUS) on the tap, bottom plate on VSS, so the bottom plate's parasitic
-* (not in the schematic model) lands on VSS; layout must give each an equal tap wire and keep
-* other signals off its top plate (a dummy MIM on the fast taps would double their parasitic
-* match but costs speed; not drawn).
+* The gate capacitors: poly on the tap, diffusion and well on VSS; layout must give each an equal
+* tap wire. Their charge starts at their threshold, as the next stage's switching does, so the
+* threshold cancels in the LSB (doc/sizing.md).
 * Estimated wire loads (until drawn): {WIRE_FF} fF on each tap for its wire to the arbiter (~12 um of
 * Metal2 on an ~8 um stage pitch, equal length for both lines), commented per element.
 """
@@ -47,7 +51,7 @@ def main():
                 f"Xa{k} s{k} f{k} q{k} qb{k} VDD VSS silvern_arbiter $ arbiter {k}: d = slow tap, ck = fast tap",
                 f"Cs{k} s{k} VSS {WIRE_FF}f $ wire estimate: slow tap {k} wire to the arbiter",
                 f"Cf{k} f{k} VSS {WIRE_FF}f $ wire estimate: fast tap {k} wire to the arbiter",
-                f"XCm{k} s{k} VSS cap_cmim {MIM} $ slow tap {k}: {MIM_WHY}"]
+                f"XCm{k} VSS s{k} VSS VSS {DC} $ slow tap {k}: {DC_WHY}"]
     n = STAGES + 1
     out += [f"* --- dummy stage {n} with an arbiter-input dummy (R7): tap {STAGES} sees a successor like every tap",
             f"Xs{n} s{n-1} s{n} vbn_s vbp_s VDD VSS silvern_dstage $ slow line dummy stage {n}",
@@ -55,7 +59,7 @@ def main():
             f"Xa{n} s{n} f{n} q{n} qb{n} VDD VSS silvern_arbiter $ dummy arbiter: loads taps {n} as the real ones; q{n} unused",
             f"Cs{n} s{n} VSS {WIRE_FF}f $ wire estimate: as every tap",
             f"Cf{n} f{n} VSS {WIRE_FF}f $ wire estimate: as every tap",
-            f"XCm{n} s{n} VSS cap_cmim {MIM} $ slow tap {n}: as every slow tap",
+            f"XCm{n} VSS s{n} VSS VSS {DC} $ slow tap {n}: as every slow tap",
             f"Cq{n} q{n} VSS 2f $ stands for the kit-cell input that loads q1..q15 at the top",
             ".ends silvern_vernier"]
     print("\n".join(out))

@@ -2,7 +2,7 @@
 * Ports: in out vbn vbp VDD VSS
 * The same cell, with no parameter, is used in both lines, on ONE current: vbn_s/vbn_f (and
 * vbp_s/vbp_f) of silvern_bias are separately filtered copies of one diode node, so both lines'
-* stages run at the same starve current. The lines differ only in a kit MIM capacitor (dC) on each
+* stages run at the same starve current. The lines differ only in a gate capacitor (dC, a kit NMOS) on each
 * slow tap, instanced beside the slow stage in cells/silvern_vernier.sp:
 *     LSB = t1 - t2 = dC * V_sw / I       (the extra charge on the slow tap at the starve current)
 * so a bias error scales the LSB only, not the stage delay.

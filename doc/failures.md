@@ -212,3 +212,45 @@ Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BEN
   of a path in d_cosim's sim_args (the Makefile already said so), and the command bench wrote the
   absolute path. Fix: the slice decks name the build by a path relative to the run's folder;
   checked with the swing at tt from a clone in a folder with capitals.
+
+## Revision 2: lines, third attempt (helper clone; branches stage-third-candidate, stage-moscap)
+
+Runs of the helper's clone, schematic. "Bench" figures come from `signoff sim signoff/silvern.toml
+BENCH --corner ...`; "scratch" figures from copies of benches/stage.sp (the same deck, nominal
+corner models) with the stage or bias sizes varied, in build/ (not committed).
+
+- **Saturated starve devices at low current density: the LSB spread stayed, and the mismatch
+  doubled** (commit 0c5deaa on branch stage-third-candidate, not for merge). Starve devices of 24
+  (NMOS 1u/0.4u) and 32 (PMOS 1u/0.26u) fingers at 2.5 uA a finger (60 / 80 uA), one-unit line
+  diodes fed by two-unit stacks of the VTC sink unit, PMOS switch 3.2u, slow-tap MIM 1.40u.
+  Stage bench, `--samples 0`: sat_margin_n/p_mv +9.1 / +55.3 tt, -1.4 / +14.6 ss_cold,
+  -42.5 / -21.9 ss_hot, +70.8 / +131.0 ff_cold (the old stage: -123 / -80 at tt). But lsb bench:
+  LSB 16.94 / 23.99 / 27.41 / 11.72 ps (tt / ss_hot / ss_cold / ff_cold; the lsb row fails at
+  ff_cold), the same 1.6x / 0.7x spread as before; t2 ~126 ps tt, ~190 ps ss_cold (170 target);
+  iref_exponent -0.76 / -0.78 / -0.82 / -0.67; stage bench `--samples 30` at tt: stage_sigma
+  **4.37 ps** (row 2.5). Cause of the mismatch: at 2.5 uA a finger the starve devices sit near
+  weak inversion, where gm/I ~ 25/V turns even 1.3 mV of sigma_Vt into ~3 % of current, and that
+  current sets the whole ~130 ps stage, not only the LSB. Saturation at low density and
+  matching pull against each other at a fixed switched capacitance (R23).
+- **Saturation was not what spread the LSB over the corners.** Scratch runs of the stage deck on
+  the candidate above, one corner parameter at a time (stage 8's t1 - t2, MIM 1.40u):
+  tt 17.49 ps; tt at 1.08 V 19.45 (x1.11); ss models at 1.2 V, 27 C 20.99 (x1.20); tt at -20 C
+  18.71 (x1.07); ss_cold with cap typ 24.88, with cap wcs 27.72 (the MIM's +10 %: x1.11);
+  ff models at 1.2 V 15.01; tt at 1.32 V 16.48; ff_cold 13.40. With ideal current sources into
+  the line diodes the spread was still x1.42-1.46 at ss_cold (old stage and two candidates), and
+  a stage whose first inverter was a plain NMOS pull-down (scratch, the PMOS starve saturated by
+  +121 to +400 mV at the trip) still gave x1.54-1.75. Cause: the next stage trips when its input
+  (the slow tap) reaches V_eff, and with its switch over a saturated starve device
+  V_eff >= Vt_n + Vov_switch + Vdsat; with a linear dC the LSB is dC V_eff / I, so it carries the
+  NMOS threshold (process, temperature), the supply (headroom) and the MIM's cap corner, while
+  the VTC gain moves only x1.13. Fix (branch stage-moscap): dC as a kit NMOS gate capacitor, which
+  takes its charge above the NMOS threshold; LSB x1.26 / x0.89 at ss_cold / ff_cold, span rows met
+  (doc/sizing.md, "Third attempt").
+- **The line mirrors drift over the corners** (scratch .op of silvern_bias). The line master
+  (one 1u/1u VTC sink unit, drain at the PMOS diode's ~0.5-0.85 V against the master diode's
+  ~0.42 V) gave 5.44 / 5.06 / 5.80 uA for 5 uA at tt / ss_cold / ff_cold (DIBL), and the PMOS
+  diode's copy chain 6.65 / 5.88 / 7.38 uA for 6.25 uA; the starve copy's Iref exponent was
+  0.69-0.83. Two-unit series stacks from vbn_vtc and one-unit diodes (candidate above) gave an
+  exponent of 0.93-0.97 and -9 % / +4 % at ss_cold / ff_cold. Not taken alone: the present
+  stage needs 25 uA a finger from its diodes, and the exponent of the LSB is set mostly by the
+  stage (the next item's -0.35 to -0.63 on the old bias).

@@ -113,6 +113,56 @@ span then rises with VDD by up to 1.31x at ss: the lowest span moves to 1.08 V a
 which doc/crossings.md (R21) should take up. iref_exponent -0.58 / -0.54 (ss 1.08 / 1.32 V),
 -0.48 / -0.61 (ff). All 15 q read 1 in every run.
 
+### Third attempt: a gate capacitor for dC (branch stage-moscap)
+
+Why (doc/failures.md, "third attempt"): the next stage trips when the slow tap reaches V_eff, and
+with its switch over a saturated starve device V_eff >= Vt_n + Vov_switch + Vdsat. A linear dC
+(the MIM) makes LSB = dC V_eff / I, which carries Vt_n, the supply and the MIM's +-10 % cap corner:
+x1.57 from tt to ss_cold, x0.73 to ff_cold, against the VTC gain's x1.13 / x1.05. A kit NMOS with
+its gate on the slow tap and drain, source and body on VSS takes its charge mostly above its own
+threshold:
+
+    Q_dC(V) ~ C_ov V + Cox W L (V - Vt_n)       (V > Vt_n)
+    LSB = [C_ov V_eff + Cox W L (V_eff - Vt_n)] / I
+
+V_eff - Vt_n ~ Vov_switch + Vdsat is set by the currents, not by the threshold, so the threshold
+(process, temperature) largely cancels and the cap corner drops out; the overlap part C_ov keeps
+a little of the old dependence.
+
+Hand sum (tt): charge of w=1u l=0.47u against its gate voltage (scratch transient, tt,
+build/x/runs/cv): 0.64 / 2.16 / 3.96 / 5.84 fC at 0.3 / 0.6 / 0.9 / 1.2 V, i.e. ~2 fF below
+Vt (overlap, depletion) and ~6 fF above it (Cox ~13 fF/um2 x 0.47 um2); the MIM 1.54u holds
+4.56 fC at 1.2 V (3.8 fF). Its gate area loads the tap like the MIM did (~4-6 fF), so t1, t2
+and the line power barely move. With V_eff ~0.85 V at tt (stage bench scratch, the input at the
+next mid's trip) and ~115 uA at the trip: LSB ~ (2.7 fC + the share of the edge before the trip)
+/ 115 uA ~ 20 ps; size by bench: w=1u l=0.47u puts the LSB at 18.5 ps at tt (span 17).
+Mismatch of dC: sigma_Vt = 3.9 mV um / sqrt(0.47 um2) = 5.7 mV over V_eff - Vt ~0.4 V: ~1.4 % of
+the LSB, ~0.3 ps, small beside the stage's 2 ps.
+
+Simulated (schematic; branch stage-moscap; the stage, the bias and the line currents as in the
+second attempt, only dC changed; the five benches that carry the slow-tap dC changed with it):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target / row | command |
+|---|---|---|---|---|---|---|
+| lsb_ps | 18.46 | 24.09 | 23.33 | 16.47 | 13.5-27 / 12-30 | `signoff sim signoff/silvern.toml lsb --corner tt,ss_hot,ss_cold,ff_cold -j 2` |
+| LSB / LSB(tt) | 1 | 1.31 | 1.26 | 0.89 | VTC gain: 1.14 / 1.13 / 1.05 | same |
+| t1 / t2 mean, ps | 133.7 / 115.2 | 180.4 / 156.3 | 182.2 / 158.9 | 108.2 / 91.7 | t2 <= 170 at ss_cold | same |
+| iref_exponent | -0.53 | -0.35 | -0.45 | -0.63 | -1.1 to -0.9 (missed) | same |
+| power_vernier_uw | 420 | 323 | 320 | 537 | | same |
+| span_lsb (gain ps/mV) | **16.87** (0.778) | **14.76** (0.889) | **15.06** (0.879) | **19.83** (0.816) | 14-24; 16.3-17.7 at tt | `signoff sim signoff/silvern.toml span --corner tt,ss_hot,ss_cold,ff_cold -j 2` |
+| stage_sigma, 30 samples | **2.08 ps** (dt 14.2-23.3) | | | | 2.5 locked, 1.5 target (missed) | `signoff sim signoff/silvern.toml stage --corner tt --samples 30 -j 2` |
+| sat_margin_n / p, mV (30 samples) | -150..-119 / -108..-35 | | | | > 0 (missed) | same |
+| line_power_uw (30 samples) | 353.3-354.8 | | | | (second attempt: 347-349 in the same bench) | same |
+| dnl_max_lsb | 0.119 (16 codes, LSB 20.1 ps from the sweep) | | | | 0.5 | `signoff sim signoff/silvern.toml dnl --corner tt -j 2` |
+| jitter_ps (estimate, stretch) | 19.6 (edge band: vn 1.7 / 1.8 mV) | | | | 1 (stretch, missed as before) | `signoff sim signoff/silvern.toml jitter --corner tt -j 2` |
+
+The span rows are met at every locked corner (least 14.76 at ss_hot). The starve devices are
+still in triode at the trip (the six-device stage at 150 uA), so the LSB's Iref exponent is
+still ~-0.5: a reference-current error moves the span. The lowest supply and hottest corner
+(ss_hot) leaves 0.76 LSB of margin; the crossings of R21 (1.08 / 1.32 V with cap bcs / wcs)
+were not run here, but the gate capacitor has no cap corner, so the cap-corner crossings should
+fold onto the locked corners (to be shown by the span bench with `--at vdd=...`).
+
 ### Earlier attempts (cause, fix)
 
 - Separate one-finger diode replicas per line (first attempt): sigma(t1 - t2) 96 ps, since a

@@ -156,6 +156,13 @@ second attempt, only dC changed; the five benches that carry the slow-tap dC cha
 | dnl_max_lsb | 0.119 (16 codes, LSB 20.1 ps from the sweep) | | | | 0.5 | `signoff sim signoff/silvern.toml dnl --corner tt -j 2` |
 | jitter_ps (estimate, stretch) | 19.6 (edge band: vn 1.7 / 1.8 mV) | | | | 1 (stretch, missed as before) | `signoff sim signoff/silvern.toml jitter --corner tt -j 2` |
 
+Ramp (`signoff sim signoff/silvern.toml ramp --corner ss_hot -j 1`, then `--corner ss_cold`,
+schematic): codes 14 at ss_hot and at ss_cold (codes_all met; the MIM gave 13), reversals 0,
+vin_code1_v 0.6258 V at both; capture_margin -624.8 ps at ss_hot, and at ss_cold no value with
+7 undecided conversions (-599.3 ps over the decided ones), missed as before; power 0.570 /
+0.552 mW. tt and ff_cold ramps, the swing, arbiter, vtc and offset benches were not rerun with
+the new dC (the last three carry it as a load).
+
 The span rows are met at every locked corner (least 14.76 at ss_hot). The starve devices are
 still in triode at the trip (the six-device stage at 150 uA), so the LSB's Iref exponent is
 still ~-0.5: a reference-current error moves the span. The lowest supply and hottest corner

@@ -160,8 +160,10 @@ Ramp (`signoff sim signoff/silvern.toml ramp --corner ss_hot -j 1`, then `--corn
 schematic): codes 14 at ss_hot and at ss_cold (codes_all met; the MIM gave 13), reversals 0,
 vin_code1_v 0.6258 V at both; capture_margin -624.8 ps at ss_hot, and at ss_cold no value with
 7 undecided conversions (-599.3 ps over the decided ones), missed as before; power 0.570 /
-0.552 mW. tt and ff_cold ramps, the swing, arbiter, vtc and offset benches were not rerun with
-the new dC (the last three carry it as a load).
+0.552 mW. At tt (`... ramp --corner tt -j 1`): codes 16, reversals 0, vin_code1_v 0.6387 V,
+capture / hold margin 736.5 / 1257.8 ps, power_mw 0.7095 (the MIM: 0.704), p_vernier_uw 419.8.
+The ff_cold ramp, the swing, arbiter, vtc and offset benches were not rerun with the new dC
+(the last three carry it as a load).
 
 The span rows are met at every locked corner (least 14.76 at ss_hot). The starve devices are
 still in triode at the trip (the six-device stage at 150 uA), so the LSB's Iref exponent is

@@ -104,12 +104,15 @@ ARBITER_PLAN = dict(
           ("ptap", None), ("XTB2", "VSS"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
     pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPN1", "pn"),
           ("ntap", None), ("XPP1", "VDD"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
-    # gate tracks: on, d, ck, op from the row outwards, so d lies beside on and ck beside op alike
-    NG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
+    # gate tracks, each one empty track clear of the next (the taps' coupling to on, op and each
+    # other): on, d, ck, op from the NMOS row outwards and on, ck, d, op from the PMOS row, so each
+    # tap lies once nearer on and once nearer op, and d (entering from the top) and ck (from the
+    # bottom) reach their far tracks with equal jumpers
+    NG={"on": 0, "qb": 0, "q": 0, "d": 2, "ck": 4, "op": 6},
     NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 1, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
         "on": 3, "op": 3},
     PT={"VDD": 0, "q": 1, "pn": 1, "pp": 1, "qb": 1, "on": 2, "op": 2},
-    PG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
+    PG={"on": 0, "qb": 0, "q": 0, "ck": 2, "d": 4, "op": 6},
     # q and qb each have a left and a right part, joined on Metal4 (ARB_LINKS)
     jumpers=[("qb", "XL1d", "g"), ("q", "XL1c", 1), ("on", "XM3", 0), ("d", "XTA1", "g"),
              ("ck", "XTB1", "g"), ("op", "XM4", 1), ("qb", "XL2c", 0), ("q", "XL2d", "g")],
@@ -400,6 +403,7 @@ def draw_arbiter(layout, name="silvern_arbiter", width=None):
     top = ty["PG"](max(ARBITER_PLAN["PG"].values())) + 0.6
     gap_lo, gap_hi = f["n_region_top"], f["p_bottom"]
     links = {"q": gap_lo + 0.45, "qb": gap_lo + 0.95}
+    jump = {}
     if links["qb"] > gap_hi - 0.45:
         raise SystemExit(f"{name}: no room for the q/qb links between the rows")
     for net, dev, term in ARBITER_PLAN["jumpers"]:
@@ -410,10 +414,15 @@ def draw_arbiter(layout, name="silvern_arbiter", width=None):
             connect_jumper(dr, net, x, regions, track_y, y_extra=(links[net],))
             dr.square("Via3", x, links[net], VIA)
         elif net in ("d", "ck"):
-            # the tap inputs run the full cell height, so the start and stop taps enter alike
-            lo, hi = connect_jumper(dr, net, x, regions, track_y, y_extra=(bottom, top))
+            # d enters at the top edge (the slow row's side), ck at the bottom, each jumper only as
+            # far as its farthest gate track: equal lengths by the track plan (checked below)
+            lo, hi = connect_jumper(dr, net, x, regions, track_y, y_extra=(top,) if net == "d" else (bottom,))
+            jump[net] = hi - lo
         else:
             connect_jumper(dr, net, x, regions, track_y)
+    if abs(jump["d"] - jump["ck"]) > 0.011:
+        raise SystemExit(f"{name}: the d and ck jumpers differ ({jump['d']:.3f} / {jump['ck']:.3f} um): "
+                         "give d in NG and ck in PG the same track index")
     for net in ("q", "qb"):
         xs = f["jx"][net]
         dr.box("Metal4", min(xs) - VIA / 2 - VEND, links[net] - WV / 2, max(xs) + VIA / 2 + VEND, links[net] + WV / 2)
@@ -442,7 +451,7 @@ def leaf_alone(layout, which):
         label(dr, "Metal2", "VDD", 0.2, f["y_vdd"])
     else:
         dr, f = draw_arbiter(layout)
-        label(dr, "Metal3", "d", f["x_d"], f["bottom"])
+        label(dr, "Metal3", "d", f["x_d"], f["top"])
         label(dr, "Metal3", "ck", f["x_ck"], f["bottom"])
         label(dr, "Metal4", "q", f["x_q"], f["links"]["q"])
         label(dr, "Metal4", "qb", min(f["jx"]["qb"]), f["links"]["qb"])

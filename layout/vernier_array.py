@@ -100,18 +100,20 @@ DSTAGE_PLAN = dict(
     jumpers=[("in", "@in", None), ("mid", "XMP1r", 1), ("out", "XMN2r", 1)],
 )
 ARBITER_PLAN = dict(
-    nmos=[("XL1d", "VSS"), ("XL1c", "l1"), ("XM3", "on"), ("XM1", "x1"), ("XTA1", "t"), ("XTA2", "ta"),
-          ("ptap", None), ("XTB2", "VSS"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
-    pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPN1", "pn"),
-          ("ntap", None), ("XPP1", "VDD"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
+    # the d-gated devices (M1, TA1, TB2; PN2, PP1) side by side, and the ck-gated ones (M2, TB1,
+    # TA2; PP2, PN1) their mirror, so each tap's gate tracks span two or three devices only
+    nmos=[("XL1d", "VSS"), ("XL1c", "l1"), ("XM3", "on"), ("XM1", "x1"), ("XTA1", "t"), ("XTB2", "VSS"),
+          ("ptap", None), ("XTA2", "ta"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
+    pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPP1", "VDD"),
+          ("ntap", None), ("XPN1", "pn"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
     # gate tracks, each one empty track clear of the next (the taps' coupling to on, op and each
     # other): on, d, ck, op from the NMOS row outwards and on, ck, d, op from the PMOS row, so each
     # tap lies once nearer on and once nearer op, and d (entering from the top) and ck (from the
     # bottom) reach their far tracks with equal jumpers
     NG={"on": 0, "qb": 0, "q": 0, "d": 2, "ck": 4, "op": 6},
-    NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 1, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
+    NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 3, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
         "on": 3, "op": 3},
-    PT={"VDD": 0, "q": 1, "pn": 1, "pp": 1, "qb": 1, "on": 2, "op": 2},
+    PT={"VDD": 0, "q": 1, "pn": 1, "pp": 2, "qb": 1, "on": 2, "op": 2},
     PG={"on": 0, "qb": 0, "q": 0, "ck": 2, "d": 4, "op": 6},
     # q and qb each have a left and a right part, joined on Metal4 (ARB_LINKS)
     jumpers=[("qb", "XL1d", "g"), ("q", "XL1c", 1), ("on", "XM3", 0), ("d", "XTA1", "g"),

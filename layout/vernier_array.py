@@ -44,7 +44,7 @@ VEND = 0.05        # metal end-cap over a via
 CNT = 0.16         # contact size
 GATE_C = 0.32      # gate contact centre beyond the active edge (Cnt.e 0.14 to Activ, M1 0.19 to the strips)
 TRACK0 = 0.20      # first diffusion track: its centre above the NMOS active bottom (below the PMOS top)
-DEV_GAP = 0.45     # active to active between neighbouring devices of a row
+DEV_GAP = 0.30      # active to active between neighbouring devices of a row (Act.b 0.21; Metal1 strips 0.39 apart)
 ROW_GAP = 1.40     # NMOS region top to PMOS active bottom (NWell 0.31 around the PMOS, N+ to NWell)
 ROW_START = 1.70  # first device's x in every cell: the tie and the stage's input jumper lie left of it
 

@@ -16,6 +16,9 @@ How a leaf cell is drawn (dstage and arbiter alike):
   "gate tracks" there; source/drain strips (Metal1, widened to carry a Via1) reach horizontal
   Metal2 "diffusion tracks" over the row. Each net gets one track index in each region it
   touches (the tables below), and vertical Metal3 "jumpers" join a net's tracks;
+- the arbiter's gate tracks stand one empty track apart (on, d, ck, op from the NMOS row out; on,
+  ck, d, op from the PMOS row out), its d-gated devices side by side and the ck-gated ones their
+  mirror, so each tap's tracks are short and clear of the sense nodes and of the other tap;
 - Metal4 carries only the bias lines (over the stage rows, on the side away from the taps), the
   arbiter's q/qb left-right links and the MIMs' via pads; Metal5 and TopMetal1 only the slow-tap
   MIMs and the bias lines' risers left of the array.
@@ -89,7 +92,7 @@ STAGES = 15
 # diffusion; PG: PMOS gates, above). Jumpers: (net, device, terminal) with terminal "g" or a
 # strip index; the Metal3 jumper stands on that terminal's x and joins all the net's tracks.
 DSTAGE_PLAN = dict(
-    # a tie at each end of each row: with the cell as wide as the arbiter (~19 um), ties stand
+    # a tie at each end of each row: with the cell as wide as the arbiter (~17 um), ties stand
     # <= ~10 um apart along the line rows (the plan: every <= 15 um)
     nmos=[("XMN1s", "mid"), ("XMN1t", "VSS"), ("XMN2r", "VSS"), ("ptap", None)],
     pmos=[("XMP1r", "VDD"), ("XMP2s", "out"), ("XMP2t", "VDD"), ("ntap", None)],
@@ -491,7 +494,8 @@ def array(layout):
         if k >= 1:
             top.cell.insert(db.DCellInstArray(ar.cell.cell_index(), db.DTrans(k * pitch + a_off, 0.0)))
     # --- taps: the stage output's jumper on down (up) to a jog in the gap's middle, across to the
-    # arbiter's d (ck) jumper, which runs the arbiter's full height. The fast side is the slow
+    # arbiter's d (ck) jumper, which enters at the arbiter's top (bottom) edge and runs to its
+    # farthest gate track (equal lengths, checked in draw_arbiter). The fast side is the slow
     # side mirrored about the arbiter row, so both taps have the same Metal3 and Metal2 lengths.
     y_out_s = ys + fs["ty"]["NG"](0)                 # lowest point of the slow out jumper
     y_out_f = yf - fs["ty"]["NG"](0)

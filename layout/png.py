@@ -32,7 +32,7 @@ def shot(box, width, height, path):
 layout = db.Layout()
 layout.read(GDS)
 whole = layout.top_cell().dbbox().enlarged(1.0, 1.0)
-part = db.DBox(whole.left, whole.bottom, whole.left + 3 * 18.94 + 3.0, whole.top)
+part = db.DBox(whole.left, whole.bottom, whole.left + 3 * 17.14 + 3.0, whole.top)   # 3 columns at the 17.14 um pitch
 h1 = round(WIDTH * whole.height() / whole.width())
 h2 = round(WIDTH * part.height() / part.width())
 shot(whole, WIDTH, h1, PNG + ".whole.png")

@@ -271,8 +271,29 @@ Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --
   (extracted, Magic "c"), and `signoff sim signoff/silvern_vernier.toml lsb -j 2` gave 25.66 ps
   at tt, 33.51 ss_hot, 34.17 ss_cold, 18.18 ff_cold (row 12-30 ps). Fix: 1.28u (cells/gen_vernier.py),
   13.13-26.96 ps, 18.09 at tt: within 2 % of the schematic-era LSB at every corner.
-- **Open: the drawn taps carry ~12 fF each, not the 1 fF estimate.** The column pitch is the
-  arbiter's (18.94 um, 12 NMOS in one row), so each stage's output runs ~10 um to the next
-  stage's input, and the arbiter's inputs span its full height. On the extracted array at tt the
-  stages are ~35 % slower than the schematic (t1 168.1 against 123.8 ps; doc/sizing.md, "Vernier
-  array layout"). Next: a narrower arbiter (its latch in a row of its own) to shorten the pitch.
+- **The drawn taps carried ~12 fF each, not the 1 fF estimate** (12.56 / 12.08 fF on slow /
+  fast tap 5, extracted; t1 168.1 against 123.8 ps on the schematic at tt). Cause: the column
+  pitch was the arbiter's (18.94 um, 12 NMOS in one row), so each stage's output ran ~12 um to
+  the next stage's input, and over the arbiter the d and ck gate tracks lay side by side and
+  beside on and op at the least pitch (tap-to-on 2.44 fF, tap-to-tap 1.63 fF). Fix, in three
+  steps checked each with `make layout` and `signoff run signoff/silvern_vernier.toml --only
+  drc,lvs,pex,faults -v`: the arbiter's gate tracks one empty track apart, each tap jumper only
+  as far as its farthest gate track (10.33 / 9.55 fF); the d-gated and ck-gated devices each side
+  by side (9.26 / 8.47 fF); the device gap in the rows 0.45 -> 0.30 um, pitch 17.14 um (8.92 /
+  8.12 fF; `signoff sim signoff/silvern_vernier.toml lsb --corner tt -j 2`: t1 152.5, t2 135.3,
+  lsb 17.25 ps). doc/sizing.md, "Vernier array layout".
+- **A device gap of 0.22 um failed LVS** (pitch 16.18 um, DRC clean): Magic found a pnpMPA in the
+  layout ("pnpmpa: 1 in the layout, 0 in the schematic") and 32 PMOS fewer; 0.26 um passed DRC and
+  LVS (pitch 16.66, taps 8.84 / 8.03 fF). The cause was not traced; 0.30 um is kept as the margin
+  (0.08 fF a tap more than 0.26).
+- **The arbiter's first device 1.40 um from its left edge** (1.70 in the stage, which has its
+  input jumper there) failed DRC: Act.b (32), pSD.e (16) and Cnt.g1 (48) at the PMOS row, where
+  the well tie is 1.0 um wide, and LVS (a pnpMPA). A right margin of 0.70 um instead of 1.2 failed
+  the same way against the next cell's tie. Both left as they were.
+- **Open: the taps still carry ~8.1-8.9 fF** and t1 is 152.5 ps against 123.8 on the schematic
+  (tt). The pitch is still the arbiter's (17.14 um; the stage alone ~10.7). A narrower arbiter
+  with its latch or precharge in rows of their own does not pay by hand (each added row lengthens
+  both tap jumpers about as much as the shorter pitch saves: doc/sizing.md); one split by input
+  (d-gated half over ck-gated half) might, and was not tried. The tail and precharge series
+  nodes are now unequal (ta / tb 1.87 / 1.47 fF, pn / pp 1.74 / 1.26 fF): the arbiter's offset on
+  the extracted array was not rerun.

@@ -494,27 +494,58 @@ finger change moves the wires; the script stops with the reason if two nets woul
   (pitch 0.42 um: 0.21 wide, 0.21 space). Device gap 0.45 um (active space 0.21, Metal1 strips
   0.54 apart).
 - Stage cell width, hand: 1.7 (tie and input jumper) + 0.81 + 4.98 + 0.81 (MN1s, MN1t, MN2r) +
-  0.78 (end tie) + 4 x 0.45 = 10.9 um; height: NMOS 1.8 + 1.4 + PMOS 2.7 + gate tracks 2 x ~1.2
-  + bias lines 1.5 = ~9.8 um. Arbiter, hand: 12 NMOS (~0.81-0.95 um each) + 2 ties + 14 gaps x 0.45
-  + 1.7 + 1.2 = ~19 um wide, so the column pitch is the arbiter's: 18.94 um (script), and the
-  stage cell is stretched to it (its right half holds only the next stage's input wire and a
-  tie).
-- Array: 17 columns x 18.94 um = 322 um + supply straps = 326.4 um; rows: slow stage 9.2 +
-  gap 1.4 + arbiter 8.8 + gap 1.4 + fast stage 9.2 = 30.6 um. Area 326.4 x 30.6 = 9,990 um2
-  (signoff: silvern_vernier.area_um2 = 9991.4).
+  0.78 (end tie) + 4 x 0.30 (device gap) + 1.2 = ~10.7 um; height: NMOS 1.8 + 1.4 + PMOS 2.7 +
+  gate tracks 2 x ~1.2 + bias lines 1.5 = ~9.8 um. Arbiter, hand: 12 NMOS (~0.81-0.95 um each) +
+  2 ties + 14 gaps x 0.30 + 1.7 + 1.2 = ~17.1 um wide, so the column pitch is the arbiter's:
+  17.14 um (script; 18.94 with the first 0.45 um device gap), and the stage cell is stretched to
+  it (its right part holds only the next stage's input wire and a tie).
+- Array: 17 columns x 17.14 um = 291.4 um + supply straps = 296.4 um; rows: slow stage 9.2 +
+  gap 1.4 + arbiter 11.3 (gate tracks one empty track apart, below) + gap 1.4 + fast stage 9.2 =
+  33.1 um. Area 296.4 x 33.1 = 9,820 um2 (signoff: silvern_vernier.area_um2 = 9820.1; 9991.4
+  before the tap rework).
 - Substrate ties: at both ends of each stage row and at the left and middle of each arbiter's
   NMOS row: <= ~10 um apart, so no N+ lies farther than ~9.5 um from a tie (the plan: a tie every
   <= 15 um; LU.b allows 20 um). Measured: lub_max_um = 6.64 (layout/rules.py on the built GDS).
-- Taps (hand): each tap's wire is the stage's output jumper (~5.5 um Metal3), the link to the
-  next stage's input (~10 um Metal2 + ~7 um Metal3 jumper), its output tracks (~6 um Metal2), the
-  jog to the arbiter (~4.9 um: Metal3 and Metal2) and the arbiter's input jumper and gate tracks
-  (~8.8 um Metal3 + ~10 um Metal2): ~50 um at ~0.2 fF/um = ~10 fF, against the schematic's old
-  1 fF estimate. Extracted (Magic, "c"): 12.57 fF on slow tap 5 and 12.08 fF on fast tap 5
-  (VSS 4.89 / 4.36, the arbiter's sense node beside it 2.44 / 2.84, the other tap 1.63).
-  The slow and fast taps' jogs are equal by construction (4.93 / 4.92 um, printed by the script).
+- Taps (hand, first layout): each tap's wire is the stage's output jumper (~5.5 um Metal3), the
+  link to the next stage's input (~10 um Metal2 + ~7 um Metal3 jumper), its output tracks (~6 um
+  Metal2), the jog to the arbiter (~4.9 um: Metal3 and Metal2) and the arbiter's input jumper and
+  gate tracks (~8.8 um Metal3 + ~10 um Metal2): ~50 um at ~0.2 fF/um = ~10 fF, against the
+  schematic's old 1 fF estimate. Extracted (Magic, "c"): 12.56 fF on slow tap 5 and 12.08 fF on
+  fast tap 5: VSS 4.89 / 4.36, the arbiter's sense node beside the tap's gate track 2.44 (on) /
+  2.84 (op), the other tap 1.63 (the d and ck gate tracks side by side over the arbiter).
+- Taps, reworked (three steps, each DRC clean and LVS matched; per-tap figure = the sum of the
+  extracted wire capacitors on net s5 / f5 of build/signoff/silvern_vernier/netlists/
+  silvern_vernier.spice after `signoff run signoff/silvern_vernier.toml --only drc,lvs,pex,faults -v`):
+
+  | step (commit) | slow / fast tap 5, fF | pitch um | area um2 | wiring_fF |
+  |---|---|---|---|---|
+  | first layout (cd6b647) | 12.56 / 12.08 | 18.94 | 9991.4 | 1266.1 |
+  | arbiter gate tracks one empty track apart; d jumper from the top only to its farthest track, ck from the bottom likewise (fc34e3f) | 10.33 / 9.55 | 18.94 | 10814 | 1215.4 |
+  | d-gated devices (M1, TA1, TB2; PN2, PP1) side by side, ck-gated ones their mirror (01f5a80) | 9.26 / 8.47 | 18.94 | 10814 | 1245.5 |
+  | device gap in the rows 0.45 -> 0.30 um (146d0ae) | 8.92 / 8.12 | 17.14 | 9820.1 | 1187.7 |
+
+  Now (column 5): slow tap VSS ~5.0, VDD ~1.2, on / op ~0.6 / 0.7, the other tap ~0.75, p2
+  0.65 fF. The tap's wire (KLayout connectivity on the GDS, scratch script): ~28 um Metal2, ~23 um
+  Metal3, ~15 um Metal1; its longest pieces are the link to the next stage's input (Metal2, pitch
+  minus ~7 um), the arbiter's d jumper (~9.8 um), the stage's output and the next stage's input
+  jumpers (~6.8 um each) and the output's PMOS track over MP2t (~6.2 um).
+  Side effects, extracted: the tail and precharge series nodes are longer and no longer equal
+  (xa5_ta / tb 0.78 / 0.78 -> 1.87 / 1.47 fF, pn / pp 0.53 / 0.52 -> 1.74 / 1.26 fF); the sense
+  nodes lighter (on / op 8.62 / 7.42 -> 6.39 / 5.77 fF); q / qb 5.61 / 5.63 -> 5.36 / 5.37 fF.
+  The arbiter's offset was not rerun on the extracted array.
+- Narrower arbiter (latch, or precharge and latch, in rows of their own), hand sum, not drawn:
+  both taps must reach gates in every row of the arbiter (d and ck gate the input pair and tail
+  in the NMOS row and the series precharge in the PMOS row), so each row added to the arbiter adds
+  its height (~5.3 um for a NAND half: gate tracks, 0.5u NMOS, 1.4 gap, 0.8u PMOS) to both tap
+  jumpers, while the pitch falls only to the core's ~12.7 um (8 NMOS): -6.3 um of Metal2 link
+  against +5.3 um of Metal3 jumper, ~0 fF a tap at ~0.1 fF/um. Splitting by input instead (the
+  d-gated devices in a top half, the ck-gated in a mirrored bottom half, ~10 um wide) would keep
+  each tap in its own half, but four series nodes (ta, tb, pn, pp) and t, on, op, q, qb would
+  cross between the halves; not tried in the time given.
 - Measured-edge starve devices (MN1t, MP2t): both lines' stage cells are the same cell, the fast
   row mirrored in y about the arbiter row, so the slow and fast MN1t of a column stand in the same
-  x, each at its row's edge next to the arbiter row (~12.5 um apart across it), the MP2t at the
+  x, each at its row's edge next to the arbiter row (15.55 um between centres across it, 13.03
+  before the arbiter's gate tracks were spread), the MP2t at the
   far edges. Side by side in one row would need both lines in one row, and then the taps of one
   line would cross the other line's stages.
 - Bias lines: Metal4, 0.40 um wide, over the PMOS side of each stage row (the side away from the
@@ -529,13 +560,20 @@ Commands: `signoff sim signoff/silvern_vernier.toml lsb --corner tt` (extracted 
 and the same with `--schematic` (the array's schematic, which no longer carries wire estimates);
 all corners: `signoff sim signoff/silvern_vernier.toml lsb -j 2`.
 
-| at tt | schematic, MIM 1.54u | extracted, first layout (682a52a), MIM 1.54u | extracted, 8f306ed, MIM 1.54u | extracted, MIM 1.28u (as committed) |
-|---|---|---|---|---|
-| lsb_ps | 17.26 | 21.13 | 25.66 | 18.09 |
-| t1_mean_ps | 123.8 | 184.3 | 173.7 | 168.1 |
-| t2_mean_ps | 106.5 | 163.1 | 148.0 | 150.0 |
-| iref_exponent | - | -0.765 | -0.692 | -0.847 |
-| power_vernier_uw | - | 619.7 | 576.2 | 571.9 |
+| at tt | schematic, MIM 1.54u | extracted, first layout (682a52a), MIM 1.54u | extracted, 8f306ed, MIM 1.54u | extracted, MIM 1.28u (cd6b647) | extracted, MIM 1.28u, tracks spread (fc34e3f) | extracted, MIM 1.28u, pitch 17.14 (146d0ae, as committed) |
+|---|---|---|---|---|---|---|
+| lsb_ps | 17.26 | 21.13 | 25.66 | 18.09 | 17.13 | 17.25 |
+| t1_mean_ps | 123.8 | 184.3 | 173.7 | 168.1 | 159.0 | 152.5 |
+| t2_mean_ps | 106.5 | 163.1 | 148.0 | 150.0 | 141.8 | 135.3 |
+| iref_exponent | - | -0.765 | -0.692 | -0.847 | -0.663 | -0.587 |
+| power_vernier_uw | - | 619.7 | 576.2 | 571.9 | 518.6 | 495.1 |
+
+The last three columns: `signoff sim signoff/silvern_vernier.toml lsb --corner tt -j 2` on a
+checkout of each commit after `make layout` (extracted, Magic "c"). Cutting the tap from
+12.56 / 12.08 to 8.92 / 8.12 fF took t1 from 168.1 to 152.5 ps (~4.3 ps a fF; the schematic's
+123.8 is a tap with no wire at all); the LSB stayed within 1 ps with the same MIM. The tap
+rework was run at tt only: the other corners, the slice's ramp (codes, capture margin) and the
+span were not rerun. iref_exponent moved further from its row (-1.1 to -0.9, missed before).
 
 | lsb_ps, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

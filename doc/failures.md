@@ -281,7 +281,9 @@ Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --
   as far as its farthest gate track (10.33 / 9.55 fF); the d-gated and ck-gated devices each side
   by side (9.26 / 8.47 fF); the device gap in the rows 0.45 -> 0.30 um, pitch 17.14 um (8.92 /
   8.12 fF; `signoff sim signoff/silvern_vernier.toml lsb --corner tt -j 2`: t1 152.5, t2 135.3,
-  lsb 17.25 ps). doc/sizing.md, "Vernier array layout".
+  lsb 17.25 ps; the slice's ramp at tt, `signoff sim signoff/silvern.toml ramp --corner tt -j 2`:
+  16 codes, capture_margin 299.4 ps, against 15 codes and 76 ps before). doc/sizing.md, "Vernier
+  array layout".
 - **A device gap of 0.22 um failed LVS** (pitch 16.18 um, DRC clean): Magic found a pnpMPA in the
   layout ("pnpmpa: 1 in the layout, 0 in the schematic") and 32 PMOS fewer; 0.26 um passed DRC and
   LVS (pitch 16.66, taps 8.84 / 8.03 fF). The cause was not traced; 0.30 um is kept as the margin

@@ -572,8 +572,11 @@ The last three columns: `signoff sim signoff/silvern_vernier.toml lsb --corner t
 checkout of each commit after `make layout` (extracted, Magic "c"). Cutting the tap from
 12.56 / 12.08 to 8.92 / 8.12 fF took t1 from 168.1 to 152.5 ps (~4.3 ps a fF; the schematic's
 123.8 is a tap with no wire at all); the LSB stayed within 1 ps with the same MIM. The tap
-rework was run at tt only: the other corners, the slice's ramp (codes, capture margin) and the
-span were not rerun. iref_exponent moved further from its row (-1.1 to -0.9, missed before).
+rework was run at tt only. The slice on the reworked array (the array extracted, the other
+blocks schematic; `make cosim`, then `signoff sim signoff/silvern.toml ramp --corner tt -j 2`,
+5 min): 16 codes (15 before the rework), no reversal, capture_margin 299.4 ps (76 before; 688
+on the schematic), hold_margin 1359.1 ps, power 0.786 mW (p_vernier 496 uW; 0.858 mW before).
+The other corners and the span were not rerun. iref_exponent moved further from its row (-1.1 to -0.9, missed before).
 
 | lsb_ps, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -16,6 +16,9 @@ How a leaf cell is drawn (dstage and arbiter alike):
   "gate tracks" there; source/drain strips (Metal1, widened to carry a Via1) reach horizontal
   Metal2 "diffusion tracks" over the row. Each net gets one track index in each region it
   touches (the tables below), and vertical Metal3 "jumpers" join a net's tracks;
+- the arbiter's gate tracks stand one empty track apart (on, d, ck, op from the NMOS row out; on,
+  ck, d, op from the PMOS row out), its d-gated devices side by side and the ck-gated ones their
+  mirror, so each tap's tracks are short and clear of the sense nodes and of the other tap;
 - Metal4 carries only the bias lines (over the stage rows, on the side away from the taps), the
   arbiter's q/qb left-right links and the MIMs' via pads; Metal5 and TopMetal1 only the slow-tap
   MIMs and the bias lines' risers left of the array.
@@ -44,7 +47,7 @@ VEND = 0.05        # metal end-cap over a via
 CNT = 0.16         # contact size
 GATE_C = 0.32      # gate contact centre beyond the active edge (Cnt.e 0.14 to Activ, M1 0.19 to the strips)
 TRACK0 = 0.20      # first diffusion track: its centre above the NMOS active bottom (below the PMOS top)
-DEV_GAP = 0.45     # active to active between neighbouring devices of a row
+DEV_GAP = 0.30      # active to active between neighbouring devices of a row (Act.b 0.21; Metal1 strips 0.39 apart)
 ROW_GAP = 1.40     # NMOS region top to PMOS active bottom (NWell 0.31 around the PMOS, N+ to NWell)
 ROW_START = 1.70  # first device's x in every cell: the tie and the stage's input jumper lie left of it
 
@@ -89,7 +92,7 @@ STAGES = 15
 # diffusion; PG: PMOS gates, above). Jumpers: (net, device, terminal) with terminal "g" or a
 # strip index; the Metal3 jumper stands on that terminal's x and joins all the net's tracks.
 DSTAGE_PLAN = dict(
-    # a tie at each end of each row: with the cell as wide as the arbiter (~19 um), ties stand
+    # a tie at each end of each row: with the cell as wide as the arbiter (~17 um), ties stand
     # <= ~10 um apart along the line rows (the plan: every <= 15 um)
     nmos=[("XMN1s", "mid"), ("XMN1t", "VSS"), ("XMN2r", "VSS"), ("ptap", None)],
     pmos=[("XMP1r", "VDD"), ("XMP2s", "out"), ("XMP2t", "VDD"), ("ntap", None)],
@@ -100,16 +103,21 @@ DSTAGE_PLAN = dict(
     jumpers=[("in", "@in", None), ("mid", "XMP1r", 1), ("out", "XMN2r", 1)],
 )
 ARBITER_PLAN = dict(
-    nmos=[("XL1d", "VSS"), ("XL1c", "l1"), ("XM3", "on"), ("XM1", "x1"), ("XTA1", "t"), ("XTA2", "ta"),
-          ("ptap", None), ("XTB2", "VSS"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
-    pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPN1", "pn"),
-          ("ntap", None), ("XPP1", "VDD"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
-    # gate tracks: on, d, ck, op from the row outwards, so d lies beside on and ck beside op alike
-    NG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
-    NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 1, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
+    # the d-gated devices (M1, TA1, TB2; PN2, PP1) side by side, and the ck-gated ones (M2, TB1,
+    # TA2; PP2, PN1) their mirror, so each tap's gate tracks span two or three devices only
+    nmos=[("XL1d", "VSS"), ("XL1c", "l1"), ("XM3", "on"), ("XM1", "x1"), ("XTA1", "t"), ("XTB2", "VSS"),
+          ("ptap", None), ("XTA2", "ta"), ("XTB1", "tb"), ("XM2", "t"), ("XM4", "x2"), ("XL2c", "qb"), ("XL2d", "l2")],
+    pmos=[("XL1b", "VDD"), ("XL1a", "q"), ("XM5", "VDD"), ("XPN2", "on"), ("XPP1", "VDD"),
+          ("ntap", None), ("XPN1", "pn"), ("XPP2", "pp"), ("XM6", "op"), ("XL2a", "VDD"), ("XL2b", "qb")],
+    # gate tracks, each one empty track clear of the next (the taps' coupling to on, op and each
+    # other): on, d, ck, op from the NMOS row outwards and on, ck, d, op from the PMOS row, so each
+    # tap lies once nearer on and once nearer op, and d (entering from the top) and ck (from the
+    # bottom) reach their far tracks with equal jumpers
+    NG={"on": 0, "qb": 0, "q": 0, "d": 2, "ck": 4, "op": 6},
+    NT={"VSS": 0, "l1": 1, "x1": 1, "ta": 1, "tb": 3, "x2": 1, "l2": 1, "t": 2, "q": 2, "qb": 2,
         "on": 3, "op": 3},
-    PT={"VDD": 0, "q": 1, "pn": 1, "pp": 1, "qb": 1, "on": 2, "op": 2},
-    PG={"on": 0, "qb": 0, "q": 0, "d": 1, "ck": 2, "op": 3},
+    PT={"VDD": 0, "q": 1, "pn": 1, "pp": 2, "qb": 1, "on": 2, "op": 2},
+    PG={"on": 0, "qb": 0, "q": 0, "ck": 2, "d": 4, "op": 6},
     # q and qb each have a left and a right part, joined on Metal4 (ARB_LINKS)
     jumpers=[("qb", "XL1d", "g"), ("q", "XL1c", 1), ("on", "XM3", 0), ("d", "XTA1", "g"),
              ("ck", "XTB1", "g"), ("op", "XM4", 1), ("qb", "XL2c", 0), ("q", "XL2d", "g")],
@@ -400,6 +408,7 @@ def draw_arbiter(layout, name="silvern_arbiter", width=None):
     top = ty["PG"](max(ARBITER_PLAN["PG"].values())) + 0.6
     gap_lo, gap_hi = f["n_region_top"], f["p_bottom"]
     links = {"q": gap_lo + 0.45, "qb": gap_lo + 0.95}
+    jump = {}
     if links["qb"] > gap_hi - 0.45:
         raise SystemExit(f"{name}: no room for the q/qb links between the rows")
     for net, dev, term in ARBITER_PLAN["jumpers"]:
@@ -410,10 +419,15 @@ def draw_arbiter(layout, name="silvern_arbiter", width=None):
             connect_jumper(dr, net, x, regions, track_y, y_extra=(links[net],))
             dr.square("Via3", x, links[net], VIA)
         elif net in ("d", "ck"):
-            # the tap inputs run the full cell height, so the start and stop taps enter alike
-            lo, hi = connect_jumper(dr, net, x, regions, track_y, y_extra=(bottom, top))
+            # d enters at the top edge (the slow row's side), ck at the bottom, each jumper only as
+            # far as its farthest gate track: equal lengths by the track plan (checked below)
+            lo, hi = connect_jumper(dr, net, x, regions, track_y, y_extra=(top,) if net == "d" else (bottom,))
+            jump[net] = hi - lo
         else:
             connect_jumper(dr, net, x, regions, track_y)
+    if abs(jump["d"] - jump["ck"]) > 0.011:
+        raise SystemExit(f"{name}: the d and ck jumpers differ ({jump['d']:.3f} / {jump['ck']:.3f} um): "
+                         "give d in NG and ck in PG the same track index")
     for net in ("q", "qb"):
         xs = f["jx"][net]
         dr.box("Metal4", min(xs) - VIA / 2 - VEND, links[net] - WV / 2, max(xs) + VIA / 2 + VEND, links[net] + WV / 2)
@@ -442,7 +456,7 @@ def leaf_alone(layout, which):
         label(dr, "Metal2", "VDD", 0.2, f["y_vdd"])
     else:
         dr, f = draw_arbiter(layout)
-        label(dr, "Metal3", "d", f["x_d"], f["bottom"])
+        label(dr, "Metal3", "d", f["x_d"], f["top"])
         label(dr, "Metal3", "ck", f["x_ck"], f["bottom"])
         label(dr, "Metal4", "q", f["x_q"], f["links"]["q"])
         label(dr, "Metal4", "qb", min(f["jx"]["qb"]), f["links"]["qb"])
@@ -480,7 +494,8 @@ def array(layout):
         if k >= 1:
             top.cell.insert(db.DCellInstArray(ar.cell.cell_index(), db.DTrans(k * pitch + a_off, 0.0)))
     # --- taps: the stage output's jumper on down (up) to a jog in the gap's middle, across to the
-    # arbiter's d (ck) jumper, which runs the arbiter's full height. The fast side is the slow
+    # arbiter's d (ck) jumper, which enters at the arbiter's top (bottom) edge and runs to its
+    # farthest gate track (equal lengths, checked in draw_arbiter). The fast side is the slow
     # side mirrored about the arbiter row, so both taps have the same Metal3 and Metal2 lengths.
     y_out_s = ys + fs["ty"]["NG"](0)                 # lowest point of the slow out jumper
     y_out_f = yf - fs["ty"]["NG"](0)

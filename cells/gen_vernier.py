@@ -3,14 +3,17 @@
 
 Run: python3 cells/gen_vernier.py > cells/silvern_vernier.sp
 The sizes live in the leaf cells (silvern_dstage, silvern_arbiter); this script only repeats
-the stage. Both lines use the same stage cell at one current; they differ only in a MIM on each slow tap.
+the stage. Both lines use the same stage cell at one current; they differ only in a gate capacitor dC on each slow tap.
 """
 STAGES = 15
-# dC of the slow line: one kit MIM on each slow tap; LSB = dC * V_sw / I (one current, both lines)
-MIM = "w=1.28u l=1.28u"
-MIM_WHY = ("dC ~2.6 fF (1.64 um2 at ~1.5 fF/um2 + edge): sets LSB = dC * V_sw / I; 1.28u is the size that keeps "
-           "the LSB within 12-30 ps at every locked corner on the EXTRACTED array (lsb 13.1-27.0 ps, 18.1 at tt; "
-           "1.54u, chosen on the schematic with 1 fF tap estimates, gave 33.5-34.2 ps at ss there)")
+# dC of the slow line: one kit NMOS used as a gate capacitor on each slow tap (drain, source and
+# body on VSS). It takes charge only above its own threshold, Cox W L (V_eff - Vt), while the next
+# stage trips at V_eff ~ Vt + Vov + Vdsat (its NMOS switch over its starve device): the threshold
+# cancels, so LSB = Cox W L (V_eff - Vt) / I moves with the starve current, not with the logic
+# speed, and carries no MIM corner (+-10 %). A MIM of 1.54u (the second attempt) moved the LSB
+# 1.57x from tt to ss_cold and 0.73x to ff_cold; this cap 1.24x and 0.90x (stage bench, schematic).
+DC = "sg13_lv_nmos w=1u l=0.47u"
+DC_WHY = "dC: NMOS gate cap, 0.47 um2 (~6 fF in inversion, none below Vt): LSB ~18.5 ps at tt for span ~17 (span bench)"
 
 HEAD = f"""\
 * silvern_vernier — the 15-stage Vernier TDC array (drawn: a listed cell of its own).
@@ -18,17 +21,18 @@ HEAD = f"""\
 * Ports: start stop vbn_s vbp_s vbn_f vbp_f q1 q2 ... q15 VDD VSS
 * start enters the slow line (silvern_dstage on vbn_s/vbp_s, delay t1 a stage), stop the fast line
 * (the same cell on vbn_f/vbp_f, the same current I from one diode, t2); each slow tap 1..16 carries
-* a kit MIM dC to VSS, so t1 - t2 = dC * V_sw / I = LSB. Arbiter k compares slow tap k (d)
-* with fast tap k (ck): q_k = 1 when the start
-* edge still leads after k stages, i.e. when the start-stop skew exceeds k*(t1 - t2) plus the
-* arbiters' common offset. Dummy stage 0 gives stage 1 a real stage as its driver; both dummy
-* stages 0 run on the slow line's bias, so they have equal delay and T_k = k*LSB (R24). Dummy stage 16
-* loads tap 15 like every other tap, and its own taps carry an arbiter-input dummy (R7).
+* a gate capacitor dC (a kit NMOS, gate on the tap, the rest on VSS), so
+* t1 - t2 = Cox W L (V_eff - Vt) / I = LSB. Arbiter k compares slow tap k (d) with fast tap k (ck):
+* q_k = 1 when the start edge still leads after k stages, i.e. when the start-stop skew exceeds
+* k*(t1 - t2) plus the arbiters' common offset. Dummy stage 0 gives stage 1 a real stage as its
+* driver; both dummy stages 0 run on the slow line's bias, so they have equal delay and T_k = k*LSB
+* (R24). Dummy stage 16 loads tap 15 like every other tap, and its own taps carry an
+* arbiter-input dummy (R7).
 * Operating point: tt, 1.2 V, line bias from silvern_bias at Iref 10 uA.
-* The MIMs: top plate (PLUS) on the tap, bottom plate on VSS, so the bottom plate's parasitic
-* (not in the schematic model) lands on VSS; layout must give each an equal tap wire and keep
-* other signals off its top plate (a dummy MIM on the fast taps would double their parasitic
-* match but costs speed; not drawn).
+* The gate capacitors: poly on the tap, diffusion and body on VSS; each stands in the slow stage
+* row right at its tap, so the slow and fast tap wires stay equal apart from the dC itself. Their
+* charge starts at their threshold, as the next stage's switching does, so the threshold cancels
+* in the LSB (doc/sizing.md).
 * Drawn by layout/vernier_array.py (build/gds/silvern_vernier.gds): no wire estimates here; the
 * benches simulate the array's extracted netlist (signoff/silvern.toml, [[cell]] silvern_vernier).
 * Every element is a kit device: no ideal element may stand in the array's schematic (LVS).
@@ -48,13 +52,13 @@ def main():
                 f"Xs{k} s{k-1} s{k} vbn_s vbp_s VDD VSS silvern_dstage $ slow stage {k}: slow bias (t1)",
                 f"Xf{k} f{k-1} f{k} vbn_f vbp_f VDD VSS silvern_dstage $ fast stage {k}: fast bias (t2)",
                 f"Xa{k} s{k} f{k} q{k} qb{k} VDD VSS silvern_arbiter $ arbiter {k}: d = slow tap, ck = fast tap",
-                f"XCm{k} s{k} VSS cap_cmim {MIM} $ slow tap {k}: {MIM_WHY}"]
+                f"XCm{k} VSS s{k} VSS VSS {DC} $ slow tap {k}: {DC_WHY}"]
     n = STAGES + 1
     out += [f"* --- dummy stage {n} with an arbiter-input dummy (R7): tap {STAGES} sees a successor like every tap",
             f"Xs{n} s{n-1} s{n} vbn_s vbp_s VDD VSS silvern_dstage $ slow line dummy stage {n}",
             f"Xf{n} f{n-1} f{n} vbn_f vbp_f VDD VSS silvern_dstage $ fast line dummy stage {n}",
             f"Xa{n} s{n} f{n} q{n} qb{n} VDD VSS silvern_arbiter $ dummy arbiter: loads taps {n} as the real ones; q{n} unused",
-            f"XCm{n} s{n} VSS cap_cmim {MIM} $ slow tap {n}: as every slow tap",
+            f"XCm{n} VSS s{n} VSS VSS {DC} $ slow tap {n}: as every slow tap",
             ".ends silvern_vernier"]
     print("\n".join(out))
 

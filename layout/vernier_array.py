@@ -5,7 +5,7 @@
 
 Writes OUT/silvern_vernier.gds (top cell silvern_vernier, ports as cells/silvern_vernier.sp).
 Sizes (w, l, ng) are read from cells/silvern_dstage.sp and cells/silvern_arbiter.sp, and the
-slow-tap MIM from cells/gen_vernier.py; every wire below is placed from the devices as drawn,
+slow-tap gate capacitor dC (DC) from cells/gen_vernier.py; every wire below is placed from the devices as drawn,
 so a change of widths or fingers moves the wires (the script stops with the reason if two nets
 would then meet). No router: each net's wires are written out below as tracks and jumpers.
 
@@ -16,9 +16,11 @@ How a leaf cell is drawn (dstage and arbiter alike):
   "gate tracks" there; source/drain strips (Metal1, widened to carry a Via1) reach horizontal
   Metal2 "diffusion tracks" over the row. Each net gets one track index in each region it
   touches (the tables below), and vertical Metal3 "jumpers" join a net's tracks;
-- Metal4 carries only the bias lines (over the stage rows, on the side away from the taps), the
-  arbiter's q/qb left-right links and the MIMs' via pads; Metal5 and TopMetal1 only the slow-tap
-  MIMs and the bias lines' risers left of the array.
+- Metal4 carries only the bias lines (over the stage rows, on the side away from the taps) and
+  the arbiter's q/qb left-right links; Metal5 only the bias lines' risers left of the array.
+- Each slow tap's dC is a kit NMOS (gate on the tap; drain, source and body on VSS) drawn in the
+  slow stage row right of the stage's end tie, its gate contacted onto the stage's out gate track
+  (the tap itself) and its source/drain strips onto the VSS track (slow_tap_caps below).
 Array: slow line row (top), arbiter row, fast line row (bottom, the stage cell mirrored in y),
 17 columns (stage 0 .. 16), both rows' NMOS sides facing the arbiter row. The measured-edge
 starve devices of the two lines (MN1t, and MP2t) are as close as the three rows allow: the fast
@@ -72,15 +74,18 @@ def read_devices(path):
     return found
 
 
-def read_mim():
+def read_dc():
+    """The slow-tap gate capacitor's (w, l) in um, from gen_vernier.py's DC constant."""
     text = (ROOT / "cells" / "gen_vernier.py").read_text()
-    m = re.search(r'MIM = "w=([\d.]+)u l=([\d.]+)u"', text)
+    m = re.search(r'DC = "sg13_lv_nmos w=([\d.]+)u l=([\d.]+)u"', text)
+    if not m:
+        raise SystemExit("cells/gen_vernier.py: no DC = \"sg13_lv_nmos w=..u l=..u\"")
     return float(m.group(1)), float(m.group(2))
 
 
 DSTAGE = read_devices(ROOT / "cells" / "silvern_dstage.sp")
 ARBITER = read_devices(ROOT / "cells" / "silvern_arbiter.sp")
-MIM_W, MIM_L = read_mim()
+DC_W, DC_L = read_dc()
 STAGES = 15
 
 # --- the leaf cells as written out -------------------------------------------------------
@@ -452,7 +457,6 @@ def leaf_alone(layout, which):
     return dr.cell
 
 GAP = 1.40         # between the arbiter row and each line row: the tap jogs run in its middle
-MIM_ISLAND = 0.62  # Metal5 under the TopVia1 of a MIM's top plate (TopVia1 0.42 + 2 x 0.10)
 
 
 def array(layout):
@@ -501,29 +505,7 @@ def array(layout):
                   abs(y_out_f - y_jf) + abs(xc - x) + abs(y_jf - a_bot))
     if any(abs(a - b) > 0.011 for a, b in tap.values()):
         raise SystemExit(f"start and stop tap wires differ: {tap}")
-    # --- slow-tap MIMs (stages 1..16): the plate left of the output jumper, its top plate up on
-    # TopMetal1 to a Metal5 island over the jumper (TopVia1, Via4, Via3), the bottom plate (Metal5)
-    # down to the stage's VSS track (Via4, Via3, Via2)
-    side = MIM_W + 1.2                               # Metal5 plate: MIM.c 0.6 around the MIM
-    cy = fs["y_vss"] + side / 2 - 0.40               # plate low enough to reach the VSS track
-    for k in range(1, n):
-        x = k * pitch + fs["x_out"]
-        cx = x - MIM_ISLAND / 2 - 0.60 - side / 2
-        top.pcell("cmim", {"w": f"{MIM_W}u", "l": f"{MIM_L}u"}, cx - MIM_W / 2, ys + cy - MIM_L / 2)
-        # one TopMetal1 wire 1.64 um wide (TM1.a) from the MIM's far edge, over the PCell's own
-        # top-plate metal, to the island
-        top.box("TopMetal1", cx - MIM_W / 2, ys + cy - 0.82, x + 0.82, ys + cy + 0.82)
-        top.square("Metal5", x, ys + cy, MIM_ISLAND)
-        top.square("TopVia1", x, ys + cy, 0.42)
-        top.via(4, x, ys + cy, pads=(0.40, 0))
-        top.square("Via3", x, ys + cy, VIA)
-        xv = cx
-        for xj in (fs["x_bn"], fs["x_bp"], fs["x_out"], fs["x_mid"], fs["x_in"]):
-            if abs(k * pitch + xj - xv) < 0.75:
-                raise SystemExit(f"the MIM's VSS stack at x={xv:.2f} meets a stage jumper")
-        top.square("Via2", xv, ys + fs["y_vss"], VIA)
-        top.via(3, xv, ys + fs["y_vss"])
-        top.square("Via4", xv, ys + fs["y_vss"], VIA)
+    x_dc = slow_tap_caps(top, st, fs, pitch, ys, n)
     # --- bias lines on Metal4 over each line row, the side away from the arbiter row. The fast
     # line's stage 0 runs on the slow bias (R24): its pieces join the slow lines on Metal5 left
     # of the array.
@@ -564,8 +546,65 @@ def array(layout):
     label(top, "Metal3", "VDD", straps["VDD"][0], rails["VDD"][0])
     top.finish()
     print(f"pitch {pitch:.2f} um; tap wires (start, stop) {tap[1][0]:.2f} / {tap[1][1]:.2f} um; "
+          f"dC gate {x_dc - fs['x_out']:.2f} um right of the tap jumper; "
           f"slow and fast MN1t {ys - yf - 2 * fs['mn1t_mid']:.2f} um apart (centres, same x)")
     return top.cell
+
+
+def slow_tap_caps(top, st, fs, pitch, ys, n):
+    """Slow taps 1..16: each one's dC, a kit NMOS (DC_W x DC_L) used as a gate capacitor, in the
+    slow stage row right of the stage cell's end tie (the cell's right part holds only the out
+    gate track, which is the tap, and the rails). Its active bottom on the NMOS row's (y = 0 of
+    the cell); its gate contacted below the row, as the cell's own gates, with a Via1 onto the out
+    track (NG track 0: the tap from the out jumper to the next stage's input); both source/drain
+    strips down to the VSS diffusion track; body: the substrate, tied by the end tie beside it.
+    The fast row gets nothing: its taps keep the same wires, so the taps differ by the dC alone.
+    Returns the dC's gate x in the cell."""
+    ly = top.ly
+    y_tap, y_vss = fs["ty"]["NG"](DSTAGE_PLAN["NG"]["out"]), fs["y_vss"]
+    # the stage cell's NMOS-row actives (those below the PMOS region): the end tie is the rightmost
+    acts = []
+    it = st.cell.begin_shapes_rec(ly.layer(*L["Activ"]))
+    while not it.at_end():
+        b = it.shape().dbbox().transformed(it.dtrans())
+        if b.top < fs["n_region_top"] + 0.01:
+            acts.append(b)
+        it.next()
+    n_right = max(b.right for b in acts)
+    x0 = snap(n_right + DEV_GAP)
+    params = {"w": f"{DC_W}u", "l": f"{DC_L}u", "ng": "1"}
+    probe = ly.create_cell("nmos", "SG13_dev", params)
+    act = probe.dbbox_per_layer(ly.layer(*L["Activ"]))
+    m1 = top.shapes_of(probe, "Metal1")
+    sd_x = sorted({round(b.center().x, 3) for b in m1})
+    sd_y = (min(b.bottom for b in m1), max(b.top for b in m1))
+    g_x = sorted({round(b.center().x, 3) for b in top.shapes_of(probe, "GatPoly")})
+    if len(g_x) != 1 or len(sd_x) != 2:
+        raise SystemExit(f"dC PCell: expected one gate and two strips, got {g_x} / {sd_x}")
+    # room: active to the next cell's first tie (x = 0.25 in the cell) at least DEV_GAP
+    if x0 + act.right + DEV_GAP > pitch + 0.25 + 1e-6:
+        raise SystemExit(f"no room for the slow-tap dC: needs {x0 + act.right + DEV_GAP:.2f} um, "
+                         f"the pitch {pitch:.2f} + 0.25")
+    gx = x0 + g_x[0]
+    half = max(DC_L / 2, CNT / 2 + 0.07)
+    c = -GATE_C
+    for k in range(1, n):
+        ox = k * pitch
+        top.pcell("nmos", params, ox + x0, ys + 0.0)
+        # gate: poly down to a contact below the row, Metal1 pad, Via1 onto the out (tap) track
+        top.box("GatPoly", ox + gx - DC_L / 2, ys - 0.05, ox + gx + DC_L / 2, ys + c)
+        top.box("GatPoly", ox + gx - half, ys + c - CNT / 2 - 0.07, ox + gx + half, ys + c + CNT / 2 + 0.07)
+        top.square("Cont", ox + gx, ys + c, CNT)
+        top.box("Metal1", ox + gx - 0.18, ys + c - 0.13, ox + gx + 0.18, ys + c + 0.13)
+        top.box("Metal1", ox + gx - 0.13, ys + min(c, y_tap) - 0.15, ox + gx + 0.13, ys + c + 0.13)
+        top.square("Via1", ox + gx, ys + y_tap, VIA)
+        # source and drain: both strips (Metal1, 0.21 wide) to a Via1 on the VSS track
+        for sx in sd_x:
+            lo = min(sd_y[0], y_vss - VIA / 2 - VEND)
+            hi = max(sd_y[1], y_vss + VIA / 2 + VEND)
+            top.box("Metal1", ox + x0 + sx - WV / 2, ys + lo, ox + x0 + sx + WV / 2, ys + hi)
+            top.square("Via1", ox + x0 + sx, ys + y_vss, VIA)
+    return gx
 
 
 def main():

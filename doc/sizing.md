@@ -557,7 +557,7 @@ mismatch diverts current near the trip); kept at 2u for the offset row.
 
 Block: `layout/vernier_array.py` (`make layout` -> `build/gds/silvern_vernier.gds`), checked in
 `signoff/silvern_vernier.toml` (kind analog). The script reads w, l and ng from
-`cells/silvern_dstage.sp` and `cells/silvern_arbiter.sp` and the MIM from `cells/gen_vernier.py`,
+`cells/silvern_dstage.sp` and `cells/silvern_arbiter.sp` and the slow-tap dC (its `DC` constant) from `cells/gen_vernier.py`,
 places one SG13_dev PCell a device, and places every wire from the devices as drawn (a width or
 finger change moves the wires; the script stops with the reason if two nets would meet).
 
@@ -586,6 +586,9 @@ finger change moves the wires; the script stops with the reason if two nets woul
   1 fF estimate. Extracted (Magic, "c"): 12.57 fF on slow tap 5 and 12.08 fF on fast tap 5
   (VSS 4.89 / 4.36, the arbiter's sense node beside it 2.44 / 2.84, the other tap 1.63).
   The slow and fast taps' jogs are equal by construction (4.93 / 4.92 um, printed by the script).
+  With the gate-capacitor dC (no MIM plumbing on the slow taps): 12.03 fF on each slow tap 1..15
+  and 12.07 fF on each fast tap (10.31 / 10.35 on taps 16), the sum of the extracted netlist's
+  wiring capacitors on the net; the dC's own gate capacitance is in its device model, not here.
 - Measured-edge starve devices (MN1t, MP2t): both lines' stage cells are the same cell, the fast
   row mirrored in y about the arbiter row, so the slow and fast MN1t of a column stand in the same
   x, each at its row's edge next to the arbiter row (~12.5 um apart across it), the MP2t at the
@@ -594,27 +597,41 @@ finger change moves the wires; the script stops with the reason if two nets woul
 - Bias lines: Metal4, 0.40 um wide, over the PMOS side of each stage row (the side away from the
   taps, which leave towards the arbiter row); the fast line's stage 0 takes vbn_s / vbp_s through
   Metal5 left of the array (R24).
-- Slow-tap MIMs: the cap_cmim PCell (1.28 x 1.28 um, Metal5 plate 2.48 um square) over each slow
-  stage, its top plate up on TopMetal1 (1.64 um wide) to a Metal5 island over the stage's output
-  jumper, its bottom plate down to the stage's VSS track.
+- Slow-tap dC (since the stage designer's gate-capacitor change): the kit NMOS PCell w=1u l=0.47u
+  (gate 0.47 um2, ~6 fF in inversion; active 1.15 x 1.00 um, 1.15 x 1.65 um with its gate contact
+  below the row) in the slow stage row of each column 1..16, 0.45 um right of the stage cell's
+  end tie, its active bottom on the NMOS row's. Its gate is contacted below the row, like the
+  cell's own gates, with one Via1 onto the stage's out gate track (Metal2), which is the tap
+  itself from the out jumper to the next stage's input: the gate stands 2.40 um right of the tap
+  jumper (printed by the script), with no tap wire of its own beyond that contact. Both
+  source/drain strips go down to the VSS diffusion track (Via1); its body is the substrate,
+  tied by the end tie 0.45 um beside it. It is drawn at the array level (slow_tap_caps in the
+  script), not in the stage cell, so the fast row (the same cell mirrored) stays without it and
+  both lines' tap wires stay as they were. The MIM drawing (cap_cmim, Metal5 plate, TopMetal1,
+  Via2-Via4 and TopVia1 stacks) is gone; the array's outline is unchanged (326.41 x 30.61 um).
+  LVS (netgen, through signoff) keeps the d = s = b = VSS devices: 16 of them in both netlists,
+  572 devices matched (556 before); the extracted netlist keeps them too
+  (`XNN VSS sK VSS VSS sg13_lv_nmos ... w=1u l=0.47u`, K = 1..16, in
+  build/signoff/silvern_vernier/netlists/silvern_vernier.spice).
 
 ### Extracted against schematic (lsb bench)
 Commands: `signoff sim signoff/silvern_vernier.toml lsb --corner tt` (extracted array, Magic "c")
 and the same with `--schematic` (the array's schematic, which no longer carries wire estimates);
 all corners: `signoff sim signoff/silvern_vernier.toml lsb -j 2`.
 
-| at tt | schematic, MIM 1.54u | extracted, first layout (682a52a), MIM 1.54u | extracted, 8f306ed, MIM 1.54u | extracted, MIM 1.28u (as committed) |
-|---|---|---|---|---|
-| lsb_ps | 17.26 | 21.13 | 25.66 | 18.09 |
-| t1_mean_ps | 123.8 | 184.3 | 173.7 | 168.1 |
-| t2_mean_ps | 106.5 | 163.1 | 148.0 | 150.0 |
-| iref_exponent | - | -0.765 | -0.692 | -0.847 |
-| power_vernier_uw | - | 619.7 | 576.2 | 571.9 |
+| at tt | schematic, MIM 1.54u | extracted, first layout (682a52a), MIM 1.54u | extracted, 8f306ed, MIM 1.54u | extracted, MIM 1.28u | extracted, NMOS gate dC 1u/0.47u (as committed) |
+|---|---|---|---|---|---|
+| lsb_ps | 17.26 | 21.13 | 25.66 | 18.09 | 20.97 |
+| t1_mean_ps | 123.8 | 184.3 | 173.7 | 168.1 | 170.2 |
+| t2_mean_ps | 106.5 | 163.1 | 148.0 | 150.0 | 149.3 |
+| iref_exponent | - | -0.765 | -0.692 | -0.847 | -0.773 |
+| power_vernier_uw | - | 619.7 | 576.2 | 571.9 | 576.7 |
 
 | lsb_ps, extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | MIM 1.54u (8f306ed) | 25.66 | 33.51 | 34.17 | 18.18 |
-| MIM 1.28u (as committed) | 18.09 | 26.24 | 26.96 | 13.13 |
+| MIM 1.28u | 18.09 | 26.24 | 26.96 | 13.13 |
+| NMOS gate dC w=1u l=0.47u (as committed) | 20.97 | 26.03 | 25.93 | 17.98 |
 | for reference: schematic, MIM 1.54u with 1 fF tap estimates (signoff/pending, before the layout) | 17.1 | 26.8 | 27.0 | 12.5 |
 
 The drawn wires add ~11 fF to each tap: the stages are ~35 % slower than the schematic at tt,
@@ -626,6 +643,18 @@ extracted array (33.5 / 34.2 ps); 1.28u (dC ~2.6 fF: 1.64 um2 x 1.5 fF/um2 + edg
 0.74 of the 1.54u's ~4.3 fF with its wire difference) brings every corner back to within 2 %
 of the schematic-era LSB. iref_exponent with 1.28u: -0.847 tt, -0.451 ss_hot, -0.524 ss_cold,
 -0.779 ff_cold (row -1.1 to -0.9, still missed).
+
+With the NMOS gate capacitor (`signoff sim signoff/silvern_vernier.toml lsb --corner tt -j 2`,
+then `--corner ss_cold,ff_cold -j 2` and `--corner ss_hot -j 1`, extracted, Magic "c"): lsb 20.97
+(tt), 26.03 (ss_hot), 25.93 (ss_cold), 17.98 ps (ff_cold), all within the locked 12-30 ps; 15 ones
+at every corner. The spread from ff_cold to ss_cold is 1.44x (the 1.28u MIM's 2.05x): ss_cold
+1.24x and ff_cold 0.86x the tt LSB, as the stage designer's schematic stage bench gave (1.24x,
+0.90x). iref_exponent -0.773 tt, -0.416 ss_hot, -0.510 ss_cold, -0.843 ff_cold (row -1.1 to
+-0.9, still missed). end_dev t1 / t2: 8.9 / 6.6 % tt, 11.1 / 6.9 % ss_hot, 13.3 / 8.5 % ss_cold,
+6.5 / 5.7 % ff_cold. t1 / t2 means: 229.1 / 203.0 ps ss_hot, 233.1 / 207.2 ss_cold, 136.6 / 118.7
+ff_cold; power_vernier_uw 420.8 ss_hot, 430.7 ss_cold, 722.3 ff_cold. The tt LSB is 2.9 ps above
+the 1.28u MIM's and above the designer's ~18.5 ps, which was sized on the schematic with 1 fF tap
+estimates; the drawn taps carry ~12 fF. The span rows of the slice were not rerun here.
 
 The slice on the extracted array (MIM 1.28u; the other blocks schematic), scratch runs at tt:
 `signoff sim signoff/silvern.toml span --corner tt` gives span_lsb 17.23 (gain 0.7783 ps/mV,

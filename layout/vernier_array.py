@@ -5,9 +5,9 @@
 
 Writes OUT/silvern_vernier.gds (top cell silvern_vernier, ports as cells/silvern_vernier.sp).
 Sizes (w, l, ng) are read from cells/silvern_dstage.sp and cells/silvern_arbiter.sp, and the
-slow-tap gate capacitor dC (DC) from cells/gen_vernier.py; every wire below is placed from the devices as drawn,
-so a change of widths or fingers moves the wires (the script stops with the reason if two nets
-would then meet). No router: each net's wires are written out below as tracks and jumpers.
+slow-tap gate capacitor dC (DC) from cells/gen_vernier.py; every wire below is placed from the
+devices as drawn, so a change of widths or fingers moves the wires (the script stops with the
+reason if two nets would then meet). No router: each net's wires are written out below as tracks and jumpers.
 
 How a leaf cell is drawn (dstage and arbiter alike):
 - an NMOS row (active bottoms aligned) and a PMOS row above it (active tops aligned), one PCell
@@ -586,6 +586,8 @@ def slow_tap_caps(top, st, fs, pitch, ys, n):
         raise SystemExit(f"no room for the slow-tap dC: needs {x0 + act.right + DEV_GAP:.2f} um, "
                          f"the pitch {pitch:.2f} + 0.25")
     gx = x0 + g_x[0]
+    if gx - fs["x_out"] < PITCH:                     # the gate's Via1 must land on the out track
+        raise SystemExit(f"the dC gate (x={gx:.2f}) is not right of the out jumper (x={fs['x_out']:.2f})")
     half = max(DC_L / 2, CNT / 2 + 0.07)
     c = -GATE_C
     for k in range(1, n):

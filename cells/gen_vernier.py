@@ -21,16 +21,18 @@ HEAD = f"""\
 * Ports: start stop vbn_s vbp_s vbn_f vbp_f q1 q2 ... q15 VDD VSS
 * start enters the slow line (silvern_dstage on vbn_s/vbp_s, delay t1 a stage), stop the fast line
 * (the same cell on vbn_f/vbp_f, the same current I from one diode, t2); each slow tap 1..16 carries
-* a gate capacitor dC (a kit NMOS, gate on the tap, the rest on VSS), so t1 - t2 = Cox W L (V_eff - Vt) / I = LSB. Arbiter k compares slow tap k (d)
-* with fast tap k (ck): q_k = 1 when the start
-* edge still leads after k stages, i.e. when the start-stop skew exceeds k*(t1 - t2) plus the
-* arbiters' common offset. Dummy stage 0 gives stage 1 a real stage as its driver; both dummy
-* stages 0 run on the slow line's bias, so they have equal delay and T_k = k*LSB (R24). Dummy stage 16
-* loads tap 15 like every other tap, and its own taps carry an arbiter-input dummy (R7).
+* a gate capacitor dC (a kit NMOS, gate on the tap, the rest on VSS), so
+* t1 - t2 = Cox W L (V_eff - Vt) / I = LSB. Arbiter k compares slow tap k (d) with fast tap k (ck):
+* q_k = 1 when the start edge still leads after k stages, i.e. when the start-stop skew exceeds
+* k*(t1 - t2) plus the arbiters' common offset. Dummy stage 0 gives stage 1 a real stage as its
+* driver; both dummy stages 0 run on the slow line's bias, so they have equal delay and T_k = k*LSB
+* (R24). Dummy stage 16 loads tap 15 like every other tap, and its own taps carry an
+* arbiter-input dummy (R7).
 * Operating point: tt, 1.2 V, line bias from silvern_bias at Iref 10 uA.
-* The gate capacitors: poly on the tap, diffusion and well on VSS; layout must give each an equal
-* tap wire. Their charge starts at their threshold, as the next stage's switching does, so the
-* threshold cancels in the LSB (doc/sizing.md).
+* The gate capacitors: poly on the tap, diffusion and body on VSS; each stands in the slow stage
+* row right at its tap, so the slow and fast tap wires stay equal apart from the dC itself. Their
+* charge starts at their threshold, as the next stage's switching does, so the threshold cancels
+* in the LSB (doc/sizing.md).
 * Drawn by layout/vernier_array.py (build/gds/silvern_vernier.gds): no wire estimates here; the
 * benches simulate the array's extracted netlist (signoff/silvern.toml, [[cell]] silvern_vernier).
 * Every element is a kit device: no ideal element may stand in the array's schematic (LVS).

@@ -1,7 +1,8 @@
 # silvern: what a user asks for.
 #   make sim    the main job: the whole slice converts the 32-step ramp at tt, printing its codes
-#   make crossings  the span at the eight crossings of benches/crossings.toml, and vtc, lsb and ramp
-#               at the two crossings of review item R11: run once outside CI (doc/crossings.md)
+#   make crossings  the span at the six crossings of benches/crossings.toml, and vtc, lsb and ramp
+#               at the R11 crossing ff 85 C 1.08 V: run once outside CI (doc/crossings.md); the
+#               other R11 crossing and the lowest-span case are project corners (signoff/silvern.toml)
 #   make layout draws the Vernier array: build/gds/silvern_vernier.gds (layout/vernier_array.py)
 #   make layout-png  doc/vernier_array.png from that GDS (committed; layout/png.py)
 #   make test   builds the encoder for d_cosim and the array's layout, checks the co-simulation
@@ -66,10 +67,10 @@ sim: cosim
 	$(SIGNOFF) sim signoff/silvern.toml ramp --corner tt
 
 # Crossings of the specification's ranges that no locked corner holds; outside CI (long).
-CROSSINGS := x_ss_lv_bcs,x_ss_hv_wcs,x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs
+CROSSINGS := x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs
 crossings: cosim
 	$(SIGNOFF) sim benches/crossings.toml span --corner $(CROSSINGS) --out build/crossings/span
-	$(SIGNOFF) sim benches/crossings.toml vtc lsb ramp --corner x_ss_hv_wcs,x_ff_lv_bcs --out build/crossings/r11
+	$(SIGNOFF) sim benches/crossings.toml vtc lsb ramp --corner x_ff_lv_bcs --out build/crossings/r11
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -12,8 +12,8 @@ STAGES = 15
 # cancels, so LSB = Cox W L (V_eff - Vt) / I moves with the starve current, not with the logic
 # speed, and carries no MIM corner (+-10 %). A MIM of 1.54u (the second attempt) moved the LSB
 # 1.57x from tt to ss_cold and 0.73x to ff_cold; this cap 1.24x and 0.90x (stage bench, schematic).
-DC = "sg13_lv_nmos w=1u l=0.47u"
-DC_WHY = "dC: NMOS gate cap, 0.47 um2 (~6 fF in inversion, none below Vt): LSB ~18.5 ps at tt for span ~17 (span bench)"
+DC = "sg13_lv_nmos w=1u l=0.44u"
+DC_WHY = "dC: NMOS gate cap, 0.44 um2 (~5.6 fF in inversion, none below Vt); l=0.44u sets the span on the EXTRACTED array: 17.29 LSB at tt, 15.09-20.57 at the locked corners (span bench; 0.47u gave 16.15 at tt)"
 
 HEAD = f"""\
 * silvern_vernier — the 15-stage Vernier TDC array (drawn: a listed cell of its own).

@@ -3,9 +3,68 @@
 Runs at crossings of the specification's ranges that the locked corners do not hold
 (architecture, "Crossings"; review items R11 and R21). Each is run once, outside CI, by
 `make crossings` (benches/crossings.toml adds the corners to the project's configuration).
-All schematic.
+Each section says whether its runs were schematic or on the extracted array.
 
-## Span at the eight crossings (revision 2, slow-tap MIM 1.54u)
+## Span at the eight crossings (gate-capacitor dC, extracted array)
+
+`signoff sim benches/crossings.toml span --corner x_ss_lv_bcs,x_ss_hv_wcs,x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs -j 8`
+on the commit that sets the slow-tap gate capacitor to l=0.44u (the array extracted, Magic "c";
+the VTC, bias and clock buffer schematic), before the two cases below became project corners;
+the locked corners from `signoff sim signoff/silvern.toml span --corner tt,ss_hot,ss_cold,ff_cold -j 8`
+on the same circuit.
+
+| case | gain (ps/mV) | LSB (ps) | span (LSB) |
+|---|---|---|---|
+| ss, -20 C, 1.08 V, passives bcs (now project corner x_ss_lv_bcs) | 0.8640 | 23.06 | 14.99 |
+| ss, -20 C, 1.32 V, passives wcs (R11 crossing; now project corner x_ss_hv_wcs) | 0.8485 | 17.82 | 19.04 |
+| ss, -20 C, 1.32 V, passives bcs | 0.8310 | 17.84 | 18.63 |
+| ff, 85 C, 1.08 V, passives bcs (R11 crossing) | 0.7324 | 18.43 | 15.90 |
+| ff, 85 C, 1.08 V, passives wcs | 0.7602 | 18.42 | 16.51 |
+| ff, 85 C, 1.32 V, passives wcs | 0.7316 | 17.14 | 17.08 |
+| tt, passives bcs | 0.7825 | 18.31 | 17.10 |
+| tt, passives wcs | 0.7990 | 18.29 | 17.48 |
+| locked tt | 0.7907 | 18.30 | 17.29 |
+| locked ss_hot (ss, 85 C, 1.08 V, wcs) | 0.8806 | 23.34 | 15.09 |
+| locked ss_cold (ss, -20 C, 1.08 V, wcs) | 0.8954 | 23.04 | 15.54 |
+| locked ff_cold (ff, -20 C, 1.32 V, bcs) | 0.8360 | 16.26 | 20.57 |
+
+What the runs show:
+- Every case lies within 14 to 24, and at tt within 16.3 to 17.7 for all three passive corners.
+  The lowest of all is the crossing ss, -20 C, 1.08 V with the fast passives (14.99, below the
+  locked corners' least, 15.09 at ss_hot); the highest crossing is ss, -20 C, 1.32 V with the
+  slow passives (19.04; ff_cold's 20.57 stays the highest overall). These two are project
+  corners in signoff/silvern.toml, so every row without a corner list runs there in CI.
+- The gate capacitor no longer carries the MIM's corner: the LSB at tt is 18.31 / 18.30 / 18.29
+  ps for bcs / typ / wcs passives (the MIM gave 15.3 / 17.1 / 19.1), and the span moves only with
+  the VTC's own node capacitor (0.783 / 0.791 / 0.799 ps/mV).
+- S(1.32 V)/S(1.08 V): 19.04 / 15.54 = 1.23 at ss, -20 C with wcs passives; 17.08 / 16.51 = 1.03
+  at ff, 85 C with wcs; both above the plan's 0.82 floor.
+
+## Vtc, lsb and ramp at the R11 crossing ff, 85 C, 1.08 V (extracted array)
+
+`signoff sim benches/crossings.toml vtc lsb ramp --corner x_ff_lv_bcs -j 1` (the second line of
+`make crossings`), the array extracted, the other blocks schematic:
+
+| bench | figure | value | row |
+|---|---|---|---|
+| ramp | codes, reversals | 16, 0 | met (codes_tt, codes_all, monotonic) |
+| ramp | vin_code1_v, vin_code15_v | 0.6258, 1.0 V | |
+| ramp | capture / hold margin | 422.4 / 1400.4 ps | met (project rows, 150) |
+| ramp | power | 0.697 mW | met (1.0) |
+| lsb | LSB, t1 / t2 means | 18.43 ps, 147.0 / 128.6 ps | met (12-30) |
+| lsb | iref_exponent | -0.495 | missed (project row -1.1 to -0.9), as at every corner |
+| vtc | gain, sampled error (ref / in) | 0.7324 ps/mV, -1.78 / -1.78 mV | |
+| vtc | det_delay_ps | 241.8 ps | missed (project row 150), as at every corner |
+| vtc | stress_v | 1.087 V | met (1.32) |
+
+At this crossing the slice converts as at the locked corners: every row that the locked
+corners meet is met here, and the two that miss (iref_exponent, det_delay) miss everywhere.
+
+The other R11 crossing (ss, -20 C, 1.32 V, wcs) is the project corner x_ss_hv_wcs: every bench
+runs there in CI, with its figures in the README's table.
+
+## Span at the eight crossings (revision 2, slow-tap MIM 1.54u, schematic; superseded)
+
 
 `signoff sim benches/crossings.toml span --corner x_ss_lv_bcs,x_ss_hv_wcs,x_ss_hv_bcs,x_ff_lv_bcs,x_ff_lv_wcs,x_ff_hv_wcs,x_tt_bcs,x_tt_wcs -j 2`
 (the span bench: the vtc and lsb decks at the corner). The six {ss, ff} x {1.08, 1.32 V} x
@@ -42,11 +101,6 @@ What the runs show:
 - The lowest- and highest-span crossings (15.9 and 20.8) are not yet project corners in
   signoff/silvern.toml: the span rows already fail at the locked corners, which are more extreme
   (signoff/pending, "crossings").
-
-## Not run yet
-
-vtc, lsb and ramp at the two R11 crossings (ss -20 C 1.32 V, ff 85 C 1.08 V) as whole benches;
-their span figures are above. Listed in signoff/pending.
 
 ## First cut (for the record)
 

@@ -6,7 +6,7 @@ them. The power sum of the whole slice (review item R19) is the last section.
 
 ## Delay stage and line bias
 
-Block: `cells/silvern_dstage.sp` (one stage, the same cell in both lines), the slow taps' MIMs
+Block: `cells/silvern_dstage.sp` (one stage, the same cell in both lines), the slow taps' dC (kit NMOS gate capacitors; MIMs before the third attempt)
 (typed by `cells/gen_vernier.py` into `cells/silvern_vernier.sp`) and the line section of
 `cells/silvern_bias.sp`. Operating point: tt, 1.2 V, 27 C, Iref 10 uA. Second attempt: both lines
 at ONE current, the LSB from a capacitance difference (architecture: "a capacitance difference at

@@ -43,7 +43,7 @@ def inline(path, root=ROOT):
     a relative path replaced by that file's text (ngspice does not expand $ROOT)."""
     path = Path(path)
     out = []
-    for line in path.read_text().replace("$ROOT", str(root)).splitlines():
+    for line in path.read_text(encoding="utf-8").replace("$ROOT", str(root)).splitlines():
         found = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
         if found and not Path(found[1]).is_absolute():
             out.append(f"* --- {found[1]} (inlined from {path.name})")
@@ -56,7 +56,7 @@ def inline(path, root=ROOT):
 def flat_array(netlist):
     """True when signoff's netlist holds the array extracted (flat: its inner net x1/n is named
     x1_n), False for the schematic (--schematic), where the same net is x1.n."""
-    return bool(re.search(r"(?im)^\.subckt\s+silvern_vernier\b(?:.|\n)*?\bxa1_on\b", Path(netlist).read_text()))
+    return bool(re.search(r"(?im)^\.subckt\s+silvern_vernier\b(?:.|\n)*?\bxa1_on\b", Path(netlist).read_text(encoding="utf-8")))
 
 
 def array_net(path, flat):
@@ -114,8 +114,8 @@ def run_all(decks, where, temp, clean=()):
             folder.mkdir(parents=True, exist_ok=True)
             for old in ("run.log", *clean):
                 (folder / old).unlink(missing_ok=True)
-            (folder / "run.sp").write_text(text)
-            with open(folder / "run.log", "w") as log:
+            (folder / "run.sp").write_text(text, encoding="utf-8")
+            with open(folder / "run.log", "w", encoding="utf-8") as log:
                 proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                         stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
             runs[name] = [folder, proc, time.monotonic(), None]

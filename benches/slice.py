@@ -94,7 +94,7 @@ def nodesets():
     taps = [f"v(xdut.xtdc.{line}{k})=0" for k in range(17) for line in "sf"]
     qs = [f"v(xdut.q{k})=0 v(xdut.xtdc.qb{k})={{vdd}}" for k in range(1, N_ARB + 1)]
     lines = [".nodeset v(xdut.start)=0 v(xdut.stop)=0 " + " ".join(taps), ".nodeset " + " ".join(qs)]
-    if re.search(r"(?m)^\S+\s+mid\s", (ROOT / "cells" / "silvern_dstage.sp").read_text()):
+    if re.search(r"(?m)^\S+\s+mid\s", (ROOT / "cells" / "silvern_dstage.sp").read_text(encoding="utf-8")):
         lines.append(".nodeset " + " ".join(f"v(xdut.xtdc.x{line}{k}.mid)={{vdd}}" for k in range(17) for line in "sf"))
     return "\n".join(lines)
 
@@ -209,7 +209,7 @@ def main(argv):
     levels, count, before = PLAN[kind]
     try:
         env = runs.environment()
-        encoder = re.search(r'sim_args=\["\$ROOT/([^"]+)"\]', (ROOT / "cells" / "silvern.sp").read_text())
+        encoder = re.search(r'sim_args=\["\$ROOT/([^"]+)"\]', (ROOT / "cells" / "silvern.sp").read_text(encoding="utf-8"))
         if not encoder or not (ROOT / encoder[1]).is_file():
             raise runs.BenchError("the encoder's d_cosim build named in cells/silvern.sp is missing: run `make cosim` first")
         parts = segments(levels, count, before)

@@ -66,7 +66,7 @@ DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos
 def read_devices(path):
     """{name: dict(d, g, s, b, model, w, l, ng)} from one hand-written subcircuit (um)."""
     found = {}
-    for line in Path(path).read_text().splitlines():
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
         m = DEVICE.match(line.strip())
         if not m:
             continue
@@ -79,7 +79,7 @@ def read_devices(path):
 
 def read_dc():
     """The slow-tap gate capacitor's (w, l) in um, from gen_vernier.py's DC constant."""
-    text = (ROOT / "cells" / "gen_vernier.py").read_text()
+    text = (ROOT / "cells" / "gen_vernier.py").read_text(encoding="utf-8")
     m = re.search(r'DC = "sg13_lv_nmos w=([\d.]+)u l=([\d.]+)u"', text)
     if not m:
         raise SystemExit("cells/gen_vernier.py: no DC = \"sg13_lv_nmos w=..u l=..u\"")

@@ -8,12 +8,16 @@ skew, and a SystemVerilog encoder counts the arbiters' ones into a 4-bit code ea
 reference current from the bench; supply 1.08 to 1.32 V, -20 to 85 C.
 
 This is revision 2 of the first cut: every analog block is hand-written transistor-level SPICE
-(sg13_lv, cap_cmim, rppd); the Vernier array is drawn (`layout/vernier_array.py`, the kit's
-KLayout PCells; `make layout`, picture in `doc/vernier_array.png`) and every bench that uses it
-simulates its extracted netlist, while the other blocks still carry estimated wire loads. The Vernier lines run at one current from one bias diode, and the slow line's taps carry a
-kit MIM, so the LSB is a capacitance difference over a mirrored current. The slice converts at
-tt and ff_cold; at the slow corners it gives 13 codes and decides too late for its capture
-edge (see the table and `signoff/pending`).
+(sg13_lv, cap_cmim, rppd), and the Vernier array is drawn (`layout/vernier_array.py`, the kit's
+KLayout PCells, `make layout`; picture in `doc/vernier_array.png`). Every bench that uses the
+array simulates its extracted netlist (capacitance only); the clock buffer, bias and VTC are
+still schematics. The Vernier lines run at one current from one bias diode, and each slow tap
+carries a small kit NMOS used as a gate capacitor (dC), which takes charge only above its
+threshold, as the next stage's switching does: the LSB is a capacitance difference over a
+mirrored current, and it tracks the VTC gain closely enough that the span holds 15.0-20.6 LSB
+at every corner. The slice converts at tt, ff_cold and ss -20 C 1.32 V; at ss with 1.08 V the
+lines are too slow for the 2 ns conversion phase, arbiters are left undecided at the capture
+edge and 12-14 codes appear (see the table and `signoff/pending`).
 
 ## Block diagram
 
@@ -24,7 +28,7 @@ edge (see the table and `signoff/pending`).
  vref ────► [PMOS switch]──node≈57fF─── steered sink 13 units ─► detector ─► start ─► slow line ─┤
  iref ──► silvern_bias ──► vbn_vtc (sinks) · vbp_det (detectors) · vbn_s vbp_s vbn_f vbp_f (one line current)
                                                                                         ▼
-        silvern_vernier: dummy stage 0 ─ 15 × (slow stage + tap MIM, fast stage, arbiter) ─ dummy stage 16
+        silvern_vernier: dummy stage 0 ─ 15 × (slow stage + tap dC, fast stage, arbiter) ─ dummy stage 16
                                       │ q1..q15, each loaded by a kit buffer
  clk, rst_n ───────────────► silvern_encoder (SystemVerilog, ones count) ──► code[3:0]
 ```
@@ -36,7 +40,7 @@ edge (see the table and `signoff/pending`).
 | silvern_vtc | cells/silvern_vtc.sp | two matched halves: PMOS sampling switch with helper and dummy, MIM node, steered cascoded sink, detector; steering logic on quiet rails |
 | silvern_dstage | cells/silvern_dstage.sp | one stage, both lines: two inverters, measured edges starved at the rail, reset edges plain |
 | silvern_arbiter | cells/silvern_arbiter.sp | sense-amplifier flip-flop: the pair takes the two taps, the tail conducts once both are high; NAND SR latch |
-| silvern_vernier | cells/silvern_vernier.sp | the array with dummy end stages and the slow-tap MIMs, typed out by cells/gen_vernier.py |
+| silvern_vernier | cells/silvern_vernier.sp, layout/vernier_array.py | the array with dummy end stages and the slow-tap gate capacitors, typed out by cells/gen_vernier.py; drawn (17 columns: slow line row, arbiter row, fast line row mirrored) |
 | silvern (top) | cells/silvern.sp | the slice (silvern_core has one supply pin a block for the benches' meters); the encoder runs as ngspice d_cosim with Icarus |
 | silvern_encoder | rtl/silvern_encoder.sv | register the thermometer, count ones, register the code; async active-low reset |
 
@@ -44,30 +48,70 @@ The encoder captures at the clk fall after a conversion, while the arbiters' lat
 the decision. Sizes and their hand sums: `doc/sizing.md`; design failures met: `doc/failures.md`;
 the review items and their status: `doc/review.md`; crossings: `doc/crossings.md`.
 
-## Results (schematic)
+## Results
 
-Every figure is schematic (transistor level, estimated wire loads, no extraction), from the
-`signoff run` of this circuit (the run that set `signoff/pending`), at the corner in the column.
+From the `signoff run signoff/silvern.toml` of the CI run of this circuit (`.ci/run` on a clean
+clone of commit 83f7441; the full run that set `signoff/pending` gave the same figures), at the
+corner in the column. "Extracted" rows simulate the drawn Vernier array's extracted netlist (Magic,
+capacitance only) with the clock buffer, bias and VTC as schematics; "schematic" rows simulate
+block benches on schematics (the stage, arbiter and jitter benches carry the drawn taps'
+extracted wire as 8.4 / 8.1 fF capacitors). x_ss_lv_bcs (ss, -20 C, 1.08 V, fast passives) and
+x_ss_hv_wcs (ss, -20 C, 1.32 V, slow passives) are the project's crossing corners
+(doc/crossings.md). Bold: a locked row met.
 
-| figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | 13 | 13 | 16 |
-| reversals (ramp) | 0 | 0 | 0 | 0 | 0 |
-| supply power, mW (ramp) | 1.0 at tt | **0.704** | | | |
-| capture / hold margin, ps (ramp, every decision) | 150 (project) | 688 / 1249 | -642 / 1786 | -1009 / 1705 | 1368 / 1031 |
-| wrong codes (swing) | 0 (project) | 2 | 3 | 3 | 0 |
-| TDC LSB, ps (lsb) | 12 to 30 | **17.15** | **26.80** | **27.00** | **12.48** |
-| iref exponent (lsb) | -1.1 to -0.9 (project) | -0.59 | -0.37 | -0.47 | -0.66 |
-| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 18.16 | 13.27 | 13.01 | 26.17 |
-| detector delay, ps (vtc) | 150 (project) | 294 | 328 | 353 | 273 |
-| stress, V (vtc) | 1.32 (project) | 1.204 | 1.088 | 1.120 | 1.32007 |
-| DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.151** | | | |
+| figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | x_ss_lv_bcs | x_ss_hv_wcs | netlist |
+|---|---|---|---|---|---|---|---|---|
+| codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | **14** | 12 | **16** | 12 | **16** | extracted |
+| reversals (ramp) | 0 | **0** | **0** | **0** | **0** | **0** | **0** | extracted |
+| supply power, mW (ramp) | 1.0 at tt | **0.805** | | | | | | extracted |
+| capture / hold margin, ps (ramp, every decision) | 150 (project) | 205 / 1305 | undecided | undecided | 1115 / 1047 | undecided | 309 / 1223 | extracted |
+| wrong codes (swing) | 0 (project) | 3 | 1 | 1 | 0 | 1 | 3 | extracted |
+| TDC LSB, ps (lsb) | 12 to 30 | **18.30** | **23.34** | **23.04** | **16.26** | **23.06** | **17.82** | extracted |
+| t1 / t2 means, ps (lsb) | | 153.5 / 135.2 | 210.0 / 186.6 | 213.0 / 190.0 | 122.3 / 106.1 | 213.1 / 190.0 | 156.7 / 138.9 | extracted |
+| iref exponent (lsb) | -1.1 to -0.9 (project) | -0.53 | -0.37 | -0.45 | -0.63 | -0.45 | -0.57 | extracted |
+| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 17.29 | 15.09 | 15.54 | 20.57 | 14.99 | 19.04 | extracted |
+| DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.104** | | | | | | extracted |
+| detector delay, ps (vtc) | 150 (project) | 237 | 324 | 296 | 235 | 300 | 253 | schematic |
+| stress, V (vtc) | 1.32 (project) | 1.204 | 1.088 | 1.108 | 1.320 | 1.119 | 1.331 | schematic |
 
-Mismatch rows (30 fixed-seed samples, tt): stage t1 - t2 sigma **2.36 ps** (limit 2.5, met);
-VTC offset sigma 12.43 mV (limit 10, missed; the first cut met it at 9.23 mV); arbiter offset
-sigma 3.06 ps (project row 1.0, missed). Jitter (stretch, an estimate from .noise): printed,
-unmet. Bold: a binding row met. What is not met or not built is in `signoff/pending` with its
-figure and reason; crossings in doc/crossings.md.
+"Undecided": some arbiters had not decided when the capture edge came (53 / 189 / 193
+arbiter-conversions at ss_hot / ss_cold / x_ss_lv_bcs), so neither margin has a value; over the
+decided conversions at ss_hot the capture margin is -933 ps. Power by block at tt (ramp, each
+block on its own meter): clock buffer 48.7 uW, bias 28.6, VTC 213.7, Vernier array 501.2 (lines
+and arbiters), q buffers 0.7, Iref 12 uW.
+
+Mismatch rows (30 fixed-seed samples, tt, schematic): stage t1 - t2 sigma **2.45 ps** (limit
+2.5, met); VTC offset sigma 10.48 mV (limit 10, missed); arbiter offset sigma: not measured in
+this run (one sample's bisection lost its bracket), 3.06 ps over 30 samples before the drawn
+taps' wire entered the bench (project row 1.0, missed). Jitter (stretch, an estimate from
+.noise): 27.2 ps, unmet. What is not met or not built is in `signoff/pending` with its figure
+and reason.
+
+## Layout (the Vernier array)
+
+`layout/vernier_array.py` places the kit's SG13_dev PCells one at a time (sizes read from the
+cells' schematics), 17 columns of one unit (slow stage with its gate capacitor, arbiter, fast
+stage mirrored), and writes `build/gds/silvern_vernier.gds` (`make layout`; not committed).
+`signoff/silvern_vernier.toml` (kind analog) runs the kit's KLayout DRC, Magic/netgen LVS and
+extraction, and holds the LSB on the extracted array (the same CI run: SIGNOFF PASS):
+
+| figure | value | source |
+|---|---|---|
+| size, area | 296.41 x 33.13 um, 9820.1 um2 (`silvern_vernier.area_um2`) | drawn |
+| devices | 572 (34 stages x 6, 16 arbiters x 22, 16 gate capacitors) | LVS |
+| DRC errors (kit deck) / LVS | 0 / match | drawn |
+| wiring capacitance, all nets | 1176.8 fF (`silvern_vernier.wiring_fF`) | extracted |
+| wire on each tap, slow / fast | 8.4 / 8.1 fF | extracted |
+| LSB tt / ss_hot / ss_cold / ff_cold | 18.30 / 23.35 / 23.05 / 16.25 ps (row 12 to 30, met) | extracted |
+| LU.b: farthest N+ from a substrate tie | 6.68 um (project row 12, kit rule 20) | rules bench |
+| spaces beside wide Metal1-5 lines below the rule | 0 (project row 0) | rules bench |
+| planted fault array_taps_exchanged (taps led to the wrong arbiter inputs) | caught by LVS | faults |
+
+![the drawn Vernier array](doc/vernier_array.png)
+
+CI wall time: 2131 s (35.5 min, 242 CPU-min on 8 cores) for that run, against the plan's 30 min
+(signoff/pending, ci_time); the longest single runs are the ramp's segments at the slow
+corners on the extracted array (~15 min each at x_ss_lv_bcs and ss_cold).
 
 ## Sign-off
 

@@ -391,3 +391,23 @@ corner models) with the stage or bias sizes varied, in build/ (not committed).
   (d-gated half over ck-gated half) might, and was not tried. The tail and precharge series
   nodes are now unequal (ta / tb 1.87 / 1.47 fF, pn / pp 1.74 / 1.26 fF): the arbiter's offset on
   the extracted array was not rerun.
+
+## Integration of the drawn array with the gate-capacitor dC
+
+Runs on the integrated circuit: the full `signoff run signoff/silvern.toml` (the run that set
+signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
+
+- **At ss and 1.08 V the slice loses codes to timing, not to its span.** The span is 15.5 LSB at
+  ss_cold and 15.0 at x_ss_lv_bcs (span bench), but the ramp gives 12 codes at both and 14 at
+  ss_hot, with 189 / 193 / 53 arbiter-conversions undecided when the capture edge comes; the
+  last decisions fall 4.7-4.9 ns after the clk fall, past the next fall at 4 ns. Cause: the slow
+  line's t1 is ~213 ps at ss_cold on the extracted array (153 at tt), 16 stages after a VTC
+  whose detector alone takes ~300 ps there, and the second-pass arbiter decides at d's arrival
+  when ck leads. Recorded attempts on capture_margin: the MIM lines, -1009 ps at ss_cold
+  (schematic); the gate-capacitor dC, -599 ps over the decided conversions (schematic); the
+  drawn array, whose ~8 fF of tap wire slows both lines ~30 % (extracted: undecided). Fix: open
+  (a faster line at ss, a detector within its 150 ps, or an arbiter that decides at ck).
+- **The layout script could not read the sources in an empty environment.** A CI run started
+  with no locale variables stopped in `make layout`: KLayout's Python read cells/gen_vernier.py
+  (which holds an em dash) as ASCII. Fix: every source read or written by the layout script and
+  the command benches names UTF-8, and `.ci/run` sets a UTF-8 locale.

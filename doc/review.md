@@ -2,40 +2,41 @@
 
 The project's one table of the plan's review items (R1 to R26) and of the two cases found by a
 second reading of the plan, each with its test or run and its status: met, missed (with the
-figure), or not built. All figures are schematic (nothing is drawn yet). "Integration runs" are
-`signoff sim signoff/silvern.toml BENCH --corner ...` on the integrated revision-2 circuit
-(the commit that adds this table); "CI" is the `signoff run` of `.ci/run`.
+figure), or not built. "Full run" is the `signoff run signoff/silvern.toml` of the circuit with
+the drawn array and the gate-capacitor dC (the run that set `signoff/pending`; CI runs the same
+circuit): rows marked extracted simulate the drawn array's extracted netlist with the other
+blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block benches.
 
 | id | failing case (short) | test or run | status (figure, run) |
 |---|---|---|---|
-| R1 | VTC gain counting only the MIM | vtc: gain_ps_per_mv, c_node_ff; ramp: vin_code15_v | met: gain 0.778 ps/mV, node 56.5 fF at tt (vtc); code 15 from 0.974 V at tt (ramp) |
-| R2 | span below 14 codes at a corner | span bench at every corner (row span_lsb); ramp codes_all | missed: span 18.2 / 13.3 / 13.0 / 26.2 LSB at tt / ss_hot / ss_cold / ff_cold (span, integration runs); 13 codes at ss_hot and ss_cold (ramp) |
-| R3 | LSB not tracking Iref | lsb: iref_exponent (row iref_exponent) | missed: the stage is switch-limited, the exponent stays near -0.5 (lsb; figures in signoff/pending) |
-| R4 | nodes ending low at ss_cold | vtc: err_ref_mv, err_in_mv at 4 inputs | met: -1.71 / -1.75 mV at ss_cold (vtc, second VTC pass) |
+| R1 | VTC gain counting only the MIM | vtc: gain_ps_per_mv, c_node_ff; ramp: vin_code15_v | met: gain 0.791 ps/mV at tt (vtc, full run); code 15 from 0.987 V at tt (ramp, extracted) |
+| R2 | span below 14 codes at a corner | span bench at every corner (row span_lsb); ramp codes_all | span met: 17.29 / 15.09 / 15.54 / 20.57 LSB at tt / ss_hot / ss_cold / ff_cold, 14.99 and 19.04 at the two crossing corners (span, extracted, full run); codes_all missed at ss, 1.08 V (12-14 codes), lost to timing (R8), not to the span |
+| R3 | LSB not tracking Iref | lsb: iref_exponent (row iref_exponent) | missed: iref_exponent -0.37 to -0.63 over the six corners (lsb, extracted, full run); three recorded attempts (doc/failures.md) |
+| R4 | nodes ending low at ss_cold | vtc: err_ref_mv, err_in_mv at 4 inputs | met: -1.71 / -1.82 mV at ss_cold (vtc, third VTC pass) |
 | R5 | sink kick on vbn_vtc | vtc: vbn_kick_mv, nref_start_v | missed: kick 4.0 mV at tt against 2 (vtc); nref_start 0.597 V, within 10 mV: met |
-| R6 | weak-PMOS detector edge and trip | vtc: trip_v, headroom_mv, det_delay_ps; offset: det_skew_ps | trip 0.40-0.49 V, headroom >= 106 mV: met; detector delay: see R17 |
-| R7 | line ends loaded unlike the interior | lsb: end_dev_t1_pct, end_dev_t2_pct | missed (5 % budget): stage 1's input (dummy stage 0's tap) carries no MIM (R24), 5.5-8.9 % on t1 (lsb, second stage attempt) |
-| R8 | capture into the encoder never checked | ramp margins from every arbiter's decision; each q drives a kit buffer | at tt met (688 / 1249 ps); at ss_hot / ss_cold the capture margin is -642 / -1009 ps (ramp): missed; the flow's therm-path slack is not built |
+| R6 | weak-PMOS detector edge and trip | vtc: trip_v, headroom_mv, det_delay_ps; offset: det_skew_ps | trip 0.43-0.50 V, headroom >= 100.4 mV (at its budget at ss_cold): met (vtc, third VTC pass); detector delay: see R17 |
+| R7 | line ends loaded unlike the interior | lsb: end_dev_t1_pct, end_dev_t2_pct | missed (5 % budget): end stages 5-13 % off the interior (lsb end_dev, extracted); stage 1's input carries no dC (R24) |
+| R8 | capture into the encoder never checked | ramp margins from every arbiter's decision; each q drives a kit buffer | met at tt, ff_cold and x_ss_hv_wcs (205 / 1115 / 309 ps capture, ramp, extracted); at ss_hot, ss_cold and x_ss_lv_bcs arbiters stay undecided at the capture edge (53-193 arbiter-conversions): missed |
 | R9 | model missing arbiter offset, D loading | lsb launch >= 16 x 27 ps; arbiter bench; model bench | arbiter bench built (offset_ps, resolve_ps); the model is not built |
-| R10 | CI time | dnl and slice benches as command benches of <= 4 single-thread runs; sec_per_conversion in every log | built; the CI run's wall time is in the landing's note |
-| R11 | crossings never run | doc/crossings.md (`make crossings`) | span at the eight crossings run once (doc/crossings.md); vtc, lsb and ramp at the two R11 crossings not run yet |
+| R10 | CI time | dnl and slice benches as command benches of <= 4 single-thread runs; sec_per_conversion in every log | built; seconds per conversion in every slice and dnl log (32-39 s a conversion on the extracted array); the CI wall time in the landing's note |
+| R11 | crossings never run | doc/crossings.md (`make crossings`) | run once (doc/crossings.md): span at eight crossings; vtc, lsb and ramp at ff 85 C 1.08 V (every row met but iref_exponent and det_delay, as everywhere); ss -20 C 1.32 V is a project corner |
 | R12 | a VTC-gain slip failing no row | model's fitted span and gain; planted model fault | not built (no model yet); the ramp prints vin_code15_v |
-| R13 | starve devices in triode: LSB like logic | lsb: iref_exponent; lsb at every corner; span | lsb met at every corner (12.48-27.0 ps, span bench's lsb runs); iref_exponent and span missed (R2, R3) |
-| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 3.06 ps (tt, 30 samples, integration run), mean within 0.5 LSB |
-| R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.36 ps against 2.5 (tt, 30 samples, integration run); the plan's 1.5 ps missed |
-| R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed (PMOS switch); stress_v 1.320 V at ff_cold, 1.204 V at tt (vtc, second VTC pass): met at the limit |
-| R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: ~300 ps at tt, 360 ps at ss_cold (vtc) |
-| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; an undecided arbiter is named and fails the margins; swing wrong_codes 0 at tt (swing); ss margins missed (R8) |
-| R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | met: 0.704 mW at tt (ramp), hand sum ~0.59 mW |
-| R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed (jitter, estimate) |
-| R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run once (doc/crossings.md); S(1.32)/S(1.08) >= 0.82 met (the LSB falls with VDD); project corners not added yet |
-| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | built; CI wall time in the landing's note |
-| R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 123 ps at tt (110 budget) missed; sigma met at 2.36; lines 285 uW (300) met |
-| R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp) |
-| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 306 ps at tt (arbiter); pin load 4.8 fF counted in C_L |
-| R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | missed: span 18.2 at tt (span); the sndr bench is not built |
+| R13 | starve devices in triode: LSB like logic | lsb: iref_exponent; lsb at every corner; span | the LSB now tracks the VTC gain through the gate-capacitor dC (span met everywhere, R2); the starve devices stay in triode at the trip and iref_exponent is missed (R3) |
+| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 3.06 ps over 30 samples (arbiter, tt); the full run's 30 samples lost one bracket (no value); three recorded attempts with a split by device group (doc/failures.md) |
+| R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.45 ps against 2.5 (stage, tt, 30 samples, full run, with the drawn taps' wire); the plan's 1.5 ps missed |
+| R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed; stress_v 1.320 V at ff_cold (met), 1.331 V at the crossing corner x_ss_hv_wcs (missed, vtc, full run) |
+| R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 235-324 ps over the six corners (vtc, full run; third VTC pass) |
+| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 3 at tt, 0 at ff_cold, 1 at the ss 1.08 V corners, 3 at x_ss_hv_wcs (swing, extracted): missed |
+| R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | met: 0.805 mW at tt (ramp, extracted; target 0.75 missed), hand sum in doc/sizing.md |
+| R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 27.2 ps at tt (jitter, estimate) |
+| R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run (doc/crossings.md): span 14.99-19.04 at the eight crossings; S(1.32 V)/S(1.08 V) 1.23 (ss) and 1.03 (ff), met; the lowest- and highest-span crossings are project corners |
+| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 2131 s (35.5 min) on a clean clone against 30 (ramp in 2 segments, swing 1; the ramp at the slow corners on the extracted array ~15 min a segment) |
+| R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 153 ps at tt on the extracted array (110 budget) missed; sigma met at 2.45; lines within the power row |
+| R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp, extracted) |
+| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 306 ps at tt (arbiter, before the drawn taps' wire entered the bench); pin load 4.8 fF counted in C_L |
+| R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | met: span 17.29 at tt (span, extracted); the sndr bench is not built |
 | case A | arbiter offset measured nowhere | arbiter bench, project row arbiter_offset_sigma (1 ps sigma, 30 samples) | missed (R14) |
-| case B | passives paired with transistors one way | crossings with passives swapped | run once for the span (doc/crossings.md) |
+| case B | passives paired with transistors one way | crossings with passives swapped | run (doc/crossings.md): with the gate-capacitor dC the LSB no longer follows the passive corner (18.29-18.31 ps at tt) |
 
 The two cases from the second reading of the plan (formerly a file of their own):
 

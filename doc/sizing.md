@@ -781,6 +781,18 @@ capture_margin 76 ps (688 on the schematic), hold_margin 1419 ps, power 0.858 mW
 (`signoff sim signoff/silvern.toml span --corner ss_cold,ff_cold -j 1`): 13.04 at ss_cold (lsb
 26.95 ps) and 24.85 at ff_cold (lsb 13.14 ps), against 13.0 and 26.2 before the layout.
 
+### The array as integrated (gate-capacitor dC l=0.44u, drawn and extracted)
+
+The stage designer's gate capacitor (w=1u l=0.47u, sized on the schematic with 1 fF tap
+estimates) gave span 16.15 at tt on the extracted array with the reworked taps (LSB 19.59 ps;
+`signoff sim signoff/silvern.toml span lsb --corner tt,ss_hot,ss_cold,ff_cold -j 8`). The LSB goes
+with the gate area, LSB ~ Cox W L (V_eff - Vt) / I, and ~0.3 fF of the slow tap's wire is
+fixed, so a span of ~17.1 at tt asks for ~5.5 % less LSB: l = 0.47 x 0.94 = 0.44u. With it (the
+same command, extracted): span 17.29 / 15.09 / 15.54 / 20.57 LSB and LSB 18.30 / 23.34 / 23.04 /
+16.26 ps at tt / ss_hot / ss_cold / ff_cold. The drawn taps carry 8.4 fF (slow) and 8.1 fF (fast)
+of wire (extracted netlist, tap 5), which the stage, arbiter and jitter benches now carry as
+capacitors in place of the old 1 fF estimates.
+
 ## Power of the slice at tt, 1.2 V (review item R19)
 
 Each node that switches once a conversion costs C * VDD^2 * f = 0.36 uW per fF at 1.2 V and
@@ -793,11 +805,17 @@ of VTC load on smp/smp_b, ~60 fF switched -> ~22 uW, plus crowbar on 30 ps edges
 | clock buffer | ~37 uW | ~60 fF switched + crowbar | 47.4 uW (p_clkbuf_uw) |
 | bias | 39 uW | 32.5 uA static (line diodes 12.5 uA, VTC master and mirrors) | 28.7 uW (p_bias_uw) |
 | VTC | ~200 uW | sinks always on 2 x 71.6 uA (172 uW), detectors, logic | 200.9 uW (p_vtc_uw) |
-| lines | 208 uW | 578 fF switched a conversion (34 stages, 16 slow-tap MIMs) | Vernier array 413.9 uW with the arbiters (p_vernier_uw); the lines alone 284-286 uW in the stage bench |
+| lines | 208 uW | 578 fF switched a conversion (34 stages, 16 slow-tap dC; MIMs when summed) | Vernier array 413.9 uW with the arbiters (p_vernier_uw); the lines alone 284-286 uW in the stage bench |
 | arbiters | 15 x ~6 uW = ~90 uW | ~17 fF each, latch moving | (in the array above; 3.6-7.5 uW each in the arbiter bench) |
 | q kit buffers | ~1 uW | 15 buffer inputs, q moving a few times a ramp | 0.7 uW (p_qbuf_uw) |
 | Iref from VDD | 12 uW | the bench's 10 uA, counted in the supply | 12 uW (p_iref_uw) |
 | **slice** | **~587 uW** (hand, <= 0.9 mW) | | **0.704 mW** (power_mw; target 0.75, row 1.0) |
+
+With the drawn array (full sign-off run, ramp at tt, the array extracted): 0.805 mW in all;
+clock buffer 48.7 uW, bias 28.6, VTC 213.7, Vernier array 501.2 (the taps' ~8 fF of wire each
+and the gate capacitors: +87 uW on the schematic's 413.9), q buffers 0.7, Iref 12 uW. The hand
+sum did not carry the drawn wire: ~34 taps x 8 fF x 0.36 uW/fF = ~98 uW more, which brings it
+to ~0.69 mW.
 
 The hand sum misses the lines' crowbar current (both switches conducting through the slow
 ramps: ~80 uW over the hand figure in the stage bench) and the arbiters' input crowbar on the

@@ -321,14 +321,14 @@ Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --
   stages are ~35 % slower than the schematic (t1 168.1 against 123.8 ps; doc/sizing.md, "Vernier
   array layout"). Next: a narrower arbiter (its latch in a row of its own) to shorten the pitch.
 
-## Revision 2: lines, third attempt (helper clone; branches stage-third-candidate, stage-moscap)
+## Revision 2: lines, third attempt (a scratch clone; the saturated-starve candidate not merged, the gate-capacitor dC merged)
 
 Runs of the helper's clone, schematic. "Bench" figures come from `signoff sim signoff/silvern.toml
 BENCH --corner ...`; "scratch" figures from copies of benches/stage.sp (the same deck, nominal
 corner models) with the stage or bias sizes varied, in build/ (not committed).
 
 - **Saturated starve devices at low current density: the LSB spread stayed, and the mismatch
-  doubled** (commit 0c5deaa on branch stage-third-candidate, not for merge). Starve devices of 24
+  doubled** (a scratch clone, not merged). Starve devices of 24
   (NMOS 1u/0.4u) and 32 (PMOS 1u/0.26u) fingers at 2.5 uA a finger (60 / 80 uA), one-unit line
   diodes fed by two-unit stacks of the VTC sink unit, PMOS switch 3.2u, slow-tap MIM 1.40u.
   Stage bench, `--samples 0`: sat_margin_n/p_mv +9.1 / +55.3 tt, -1.4 / +14.6 ss_cold,
@@ -351,7 +351,7 @@ corner models) with the stage or bias sizes varied, in build/ (not committed).
   (the slow tap) reaches V_eff, and with its switch over a saturated starve device
   V_eff >= Vt_n + Vov_switch + Vdsat; with a linear dC the LSB is dC V_eff / I, so it carries the
   NMOS threshold (process, temperature), the supply (headroom) and the MIM's cap corner, while
-  the VTC gain moves only x1.13. Fix (branch stage-moscap): dC as a kit NMOS gate capacitor, which
+  the VTC gain moves only x1.13. Fix (merged): dC as a kit NMOS gate capacitor, which
   takes its charge above the NMOS threshold; LSB x1.26 / x0.89 at ss_cold / ff_cold, span rows met
   (doc/sizing.md, "Third attempt").
 - **The line mirrors drift over the corners** (scratch .op of silvern_bias). The line master

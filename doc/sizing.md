@@ -113,7 +113,7 @@ span then rises with VDD by up to 1.31x at ss: the lowest span moves to 1.08 V a
 which doc/crossings.md (R21) should take up. iref_exponent -0.58 / -0.54 (ss 1.08 / 1.32 V),
 -0.48 / -0.61 (ff). All 15 q read 1 in every run.
 
-### Third attempt: a gate capacitor for dC (branch stage-moscap)
+### Third attempt: a gate capacitor for dC
 
 Why (doc/failures.md, "third attempt"): the next stage trips when the slow tap reaches V_eff, and
 with its switch over a saturated starve device V_eff >= Vt_n + Vov_switch + Vdsat. A linear dC
@@ -139,7 +139,7 @@ next mid's trip) and ~115 uA at the trip: LSB ~ (2.7 fC + the share of the edge 
 Mismatch of dC: sigma_Vt = 3.9 mV um / sqrt(0.47 um2) = 5.7 mV over V_eff - Vt ~0.4 V: ~1.4 % of
 the LSB, ~0.3 ps, small beside the stage's 2 ps.
 
-Simulated (schematic; branch stage-moscap; the stage, the bias and the line currents as in the
+Simulated (schematic; before the array was drawn; the stage, the bias and the line currents as in the
 second attempt, only dC changed; the five benches that carry the slow-tap dC changed with it):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | target / row | command |

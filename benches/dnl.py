@@ -69,7 +69,11 @@ def pwl(edges_ps):
 
 
 def deck(skews, header, netlist, kit):
-    flat = runs.flat_array(netlist)
+    """One run's deck, its probes below the array named as signoff's netlist names them."""
+    return runs.flatten_probes(_deck(skews, header, netlist, kit), "xv", runs.flat_array(netlist))
+
+
+def _deck(skews, header, netlist, kit):
     skews = [skews[0]] * SETTLE + list(skews)
     n = len(skews)
     starts = [FIRST_EDGE_PS + i * PERIOD_PS for i in range(n)]
@@ -98,7 +102,7 @@ xso2 stop so2 VDD 0 sg13g2_inv_1
 xv start stop vbn_s vbp_s vbn_f vbp_f {qs} VDD 0 silvern_vernier
 * operating-point help, as in the lsb bench: lines idle low, latches reset
 .nodeset v(start)=0 v(stop)=0 {' '.join(f'v({tap})=0' for tap in taps)}
-.nodeset {' '.join(f'v({runs.array_net(tap[:3] + "x" + tap[3:] + ".mid", flat)})={{vdd}}' for tap in taps)}
+.nodeset {' '.join(f'v({tap[:3]}x{tap[3:]}.mid)={{vdd}}' for tap in taps)}
 .nodeset {' '.join(f'v(q{k})=0 v(xv.qb{k})={{vdd}}' for k in range(1, 16))}
 * each q drives a kit cell input, as at the top
 {chr(10).join(f'xl{k} ql{k} q{k} VDD 0 sg13g2_buf_1' for k in range(1, 16))}

@@ -59,18 +59,8 @@ def flat_array(netlist):
     return bool(re.search(r"(?im)^\.subckt\s+silvern_vernier\b(?:.|\n)*?\bxa1_on\b", Path(netlist).read_text(encoding="utf-8")))
 
 
-def array_net(path, flat):
-    """An inner net below the array's instance as the netlist names it: with the instance's
-    path up to and including the array (e.g. xdut.xtdc), then xa1.on -> xa1_on when flat."""
-    head, _, rest = path.rpartition(".")
-    if not flat:
-        return path
-    inst, _, sub = head.rpartition(".")
-    return f"{inst}.{sub}_{rest}"
-
-
 def flatten_probes(text, array, flat):
-    """Every v(ARRAY.xNAME.net) in a deck's text, as the netlist names it (array_net)."""
+    """Every v(ARRAY.xNAME.net) in a deck's text, as the netlist names it: xa1.on -> xa1_on when flat."""
     if not flat:
         return text
     return re.sub(rf"\b{re.escape(array)}\.(x\w+)\.(\w+)", rf"{array}.\1_\2", text)

@@ -411,3 +411,8 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   with no locale variables stopped in `make layout`: KLayout's Python read cells/gen_vernier.py
   (which holds an em dash) as ASCII. Fix: every source read or written by the layout script and
   the command benches names UTF-8, and `.ci/run` sets a UTF-8 locale.
+- **One arbiter sample lost its fine bracket.** In the full sign-off run and CI (arbiter bench,
+  30 samples, tt, schematic, with the drawn taps' wire) sample 20 printed "the fine bracket's q = 1
+  end was not run at 2 ps steps", so arbiter_offset_sigma has no value there (the device-group
+  split met the same fault in one sample of ten). Cause: the bisection's coarse steps skip past
+  one end of the fine bracket for some line skews. Fix: open (the row already misses; listed).

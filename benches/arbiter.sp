@@ -13,8 +13,10 @@ silvern arbiter bench: arbiter offset (row arbiter_offset_sigma, 30 fixed-seed s
 * Figures:
 *   offset_ps    the d-to-ck skew at the arbiter's pins, t(ck) - t(d) at VDD/2, where q flips
 *                from 1 to 0, positive when d must lead ck for q to read 1. Bisection on skew_ps:
-*                coarse to 1 ps with 10 ps steps, then fine to <= 0.05 ps with 2 ps steps (the
-*                fine bracket counts only once both its ends were run at 2 ps). Step check,
+*                coarse to 1 ps with 10 ps steps, then fine to <= 0.05 ps with 2 ps steps (both
+*                ends of the fine bracket are run at 2 ps first and moved out by 2 ps until each
+*                reads its own side, at most 10 times; the figure counts only once both ends
+*                were run at 2 ps). Step check,
 *                scratch runs of this circuit at tt, schematic, q read 0.8 ns after ck: the flip
 *                point moved 0.08 ps from 2 ps to 1 ps steps, 0.2-0.5 ps at 5 and 10 ps steps
 *   resolve_ps   t(q rises to VDD/2) - t(ck at VDD/2) with the pin skew 1 ps on the q = 1 side
@@ -150,6 +152,62 @@ if $bad = 0
       set lo = "$&tmp"
       let tmp = $hi + 1.5
       set hi = "$&tmp"
+* both ends of the fine bracket are run at 2 ps steps before it is halved: an end that reads
+* the other way (the flip point moved with the step size or lay outside the coarse bracket)
+* moves out by 2 ps, at most 10 times, so the bracket always holds at the fine step
+      set e = 0
+      while $e < 2
+        set tries = 0
+        set held = 0
+        while $held = 0
+          if $e = 0
+            set sk = $lo
+          else
+            set sk = $hi
+          end
+          alterparam skew_ps = $sk
+          reset
+          tran 2p 8.6n 0 $tmax
+          let tmp = 1 + $nrun
+          set nrun = "$&tmp"
+          let vh = $&vdd0 / 2
+          meas tran td when v(d)=$&vh rise=1 td=4.5n
+          meas tran tc when v(ck)=$&vh rise=1 td=4.5n
+          meas tran qv find v(q) at=8.55n
+          let psk = 1e12 * (tc - td)
+          if $e = 0
+            if qv < vh
+              set held = 1
+              set plo = "$&psk"
+              set flo = 2
+            else
+              let tmp = $lo - 2
+              set lo = "$&tmp"
+            end
+          else
+            if qv > vh
+              set held = 1
+              set phi = "$&psk"
+              set fhi = 2
+            else
+              let tmp = $hi + 2
+              set hi = "$&tmp"
+            end
+          end
+          destroy all
+          let tmp = 1 + $tries
+          set tries = "$&tmp"
+          if $held = 0
+            if $tries > 9
+              set held = 1
+              set bad = 1
+              echo "the fine bracket's end $e did not read its own side within 20 ps of the coarse one"
+            end
+          end
+        end
+        let tmp = 1 + $e
+        set e = "$&tmp"
+      end
     end
     let w = ($hi) - ($lo)
     while w > $wend

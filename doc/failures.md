@@ -407,6 +407,28 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   (schematic); the gate-capacitor dC, -599 ps over the decided conversions (schematic); the
   drawn array, whose ~8 fF of tap wire slows both lines ~30 % (extracted: undecided). Fix: open
   (a faster line at ss, a detector within its 150 ps, or an arbiter that decides at ck).
+- **A larger line current does not buy the slow corners their time.** Third recorded attempt on
+  the slow-corner timing (rows capture_margin, hold_margin and codes_all, whose lost codes are
+  the undecided arbiters): raise the one line current by the bias's mirror ratio (no change to
+  the drawn array) and re-size the gate-capacitor dC for the span. Run as the lsb bench with
+  Iref 15 uA in place of 10 uA, which scales the line current alike (extracted array;
+  `signoff sim signoff/silvern_vernier.toml lsb --corner ss_cold --at iref_ua=10,15,20 -j 2`
+  and `signoff sim signoff/silvern.toml lsb --corner tt,ss_hot,ff_cold,x_ss_lv_bcs,x_ss_hv_wcs
+  --at iref_ua=15 -j 2`): t2 at ss_cold 191.3 -> 171.0 -> 162.8 ps at 1 / 1.5 / 2x (t1 214.7 ->
+  191.7 -> 182.2): the switches, not the starve devices, set the edge, so 1.5x the current buys
+  11 %, about 320 ps over 16 stages against the ~1 ns that the last decisions lack. It also
+  breaks the span's tracking: at 1.5x the LSB falls to 0.83 of itself at tt, 0.79 at ff_cold,
+  but only 0.89 at ss_hot, 0.87 at ss_cold and 0.86 at x_ss_lv_bcs (15.13 / 20.80 / 20.0 /
+  12.84 / 19.88 / 14.51 ps at tt / ss_hot / ss_cold / ff_cold / x_ss_lv_bcs / x_ss_hv_wcs), so
+  a dC that brings the tt span back to 17.0 (x1.23) leaves ss_hot at 13.8 LSB, below the span
+  row's 14, and only a tt span at the row's top (17.7) keeps ss_hot at 14.3. Wider switches
+  instead (1.8u / 2.7u -> 2.4u / 3.6u, stage bench, 2 samples, schematic with the drawn taps'
+  wire, `signoff sim signoff/silvern.toml stage --corner tt,ss_cold --samples 2 -j 2`): t2
+  200.5 -> 202.5 ps at ss_cold, since each switch is the previous tap's load. Not merged. The
+  slow-corner timing needs the three budgets of the plan's conversion timing together: the
+  line's t2 <= 170 ps at ss_cold (191 ps extracted), the detector within 150 ps (~300 ps) and
+  a 1 ps tie resolved within 200 ps (306 ps at tt), i.e. a redesign of the stage's load (the
+  tap's ~8 fF of wire and the arbiter's ~3.5 fF of gates), not a bias setting.
 - **The layout script could not read the sources in an empty environment.** A CI run started
   with no locale variables stopped in `make layout`: KLayout's Python read cells/gen_vernier.py
   (which holds an em dash) as ASCII. Fix: every source read or written by the layout script and
@@ -415,4 +437,10 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   30 samples, tt, schematic, with the drawn taps' wire) sample 20 printed "the fine bracket's q = 1
   end was not run at 2 ps steps", so arbiter_offset_sigma has no value there (the device-group
   split met the same fault in one sample of ten). Cause: the bisection's coarse steps skip past
-  one end of the fine bracket for some line skews. Fix: open (the row already misses; listed).
+  one end of the fine bracket for some line skews. Fix: both ends of the fine bracket are run at
+  2 ps steps before it is halved, each moved out by 2 ps until it reads its own side (at most 10
+  times, else the figure fails). With it all 30 samples give a figure (`signoff sim
+  signoff/silvern.toml arbiter --corner tt --samples 30 -j 2`, schematic, the drawn taps' wire as
+  capacitors): sigma 4.64 ps, mean +7.5 ps (-3.2 to +18.2), resolve_ps 309-341 ps. The 3.06 ps of
+  the second pass was measured before the tap wire entered the bench: ~8 fF more on each tap
+  slows the edge at the pins, and the same threshold spread becomes more time.

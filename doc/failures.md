@@ -429,6 +429,23 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   line's t2 <= 170 ps at ss_cold (191 ps extracted), the detector within 150 ps (~300 ps) and
   a 1 ps tie resolved within 200 ps (306 ps at tt), i.e. a redesign of the stage's load (the
   tap's ~8 fF of wire and the arbiter's ~3.5 fF of gates), not a bias setting.
+  Where the time goes at ss_cold, from the clk fall (vtc bench, schematic, `signoff sim
+  signoff/silvern.toml vtc --corner ss_cold,tt -j 2`; lsb bench, extracted, above):
+
+  | step | ss_cold | tt |
+  |---|---|---|
+  | clk fall -> smp (clk_smp_ps) | 114 ps | 75 ps |
+  | clk fall -> sink steered into the node (sink_on_ps: en at VDD/2) | 463 ps | 295 ps |
+  | clk fall -> start edge (start_ps; the detector's delay det_delay_ps in it) | 957 ps (296) | 728 ps (237) |
+  | start -> stop at vin = 1.0 V (dt_1000_ps) | 359 ps | 316 ps |
+  | stop -> fast tap 15: 16 stages of t2 (lsb t2_mean_ps, extracted) | 16 x 191 = 3.06 ns | 16 x 135 = 2.16 ns |
+  | sum before the last arbiter decides | ~4.38 ns | ~3.20 ns |
+
+  The capture edge is the next clk fall at 4.0 ns, and the row wants 150 ps before it. Even with
+  the plan's budgets (t2 170 ps, detector 150 ps) ss_cold would sum to ~4.1 ns before the
+  arbiter's own decision: the VTC's steering logic (smp -> smpd -> en, the NOR from the quiet
+  rail with a 3.4 fF MIM on en for stress_v) takes 463 ps at ss_cold before the node starts to
+  fall, a latency that the plan does not budget. A redesign needs a budget for it too.
 - **The layout script could not read the sources in an empty environment.** A CI run started
   with no locale variables stopped in `make layout`: KLayout's Python read cells/gen_vernier.py
   (which holds an em dash) as ASCII. Fix: every source read or written by the layout script and

@@ -435,6 +435,8 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   | step | ss_cold | tt |
   |---|---|---|
   | clk fall -> smp (clk_smp_ps) | 114 ps | 75 ps |
+  | clk fall -> smp_b rises (the switches open; a scratch copy of the ss_cold vtc deck with measures added) | 235 ps | |
+  | clk fall -> smpd falls (the dummies' gate, one inverter later; same) | 328 ps | |
   | clk fall -> sink steered into the node (sink_on_ps: en at VDD/2) | 463 ps | 295 ps |
   | clk fall -> start edge (start_ps; the detector's delay det_delay_ps in it) | 957 ps (296) | 728 ps (237) |
   | start -> stop at vin = 1.0 V (dt_1000_ps) | 359 ps | 316 ps |
@@ -443,9 +445,12 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
 
   The capture edge is the next clk fall at 4.0 ns, and the row wants 150 ps before it. Even with
   the plan's budgets (t2 170 ps, detector 150 ps) ss_cold would sum to ~4.1 ns before the
-  arbiter's own decision: the VTC's steering logic (smp -> smpd -> en, the NOR from the quiet
-  rail with a 3.4 fF MIM on en for stress_v) takes 463 ps at ss_cold before the node starts to
-  fall, a latency that the plan does not budget. A redesign needs a budget for it too.
+  arbiter's own decision: the clock buffer and the VTC's steering logic (clk -> smp -> smp_b,
+  smp_b -> smpd, smpd -> en through the NOR from the quiet rail with a 3.4 fF MIM on en for
+  stress_v) take 463 ps at ss_cold before the node starts to fall (smp_b alone 235 ps, against
+  the clock buffer's 80 ps budget for smp), a latency that the plan does not budget; en to the
+  start edge takes another 494 ps (the node's ~100 mV of headroom to the trip, then the
+  detector's 296 ps). A redesign needs a budget for each.
 - **The layout script could not read the sources in an empty environment.** A CI run started
   with no locale variables stopped in `make layout`: KLayout's Python read cells/gen_vernier.py
   (which holds an em dash) as ASCII. Fix: every source read or written by the layout script and

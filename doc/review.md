@@ -22,7 +22,7 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R11 | crossings never run | doc/crossings.md (`make crossings`) | run once (doc/crossings.md): span at eight crossings; vtc, lsb and ramp at ff 85 C 1.08 V (every row met but iref_exponent and det_delay, as everywhere); ss -20 C 1.32 V is a project corner |
 | R12 | a VTC-gain slip failing no row | model's fitted span and gain; planted model fault | not built (no model yet); the ramp prints vin_code15_v |
 | R13 | starve devices in triode: LSB like logic | lsb: iref_exponent; lsb at every corner; span | the LSB now tracks the VTC gain through the gate-capacitor dC (span met everywhere, R2); the starve devices stay in triode at the trip and iref_exponent is missed (R3) |
-| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 3.06 ps over 30 samples (arbiter, tt); the full run's 30 samples lost one bracket (no value); three recorded attempts with a split by device group (doc/failures.md) |
+| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 4.64 ps over 30 samples, mean +7.5 ps (arbiter, tt, schematic with the drawn taps' wire as capacitors; 3.06 ps before the wire entered the bench); three recorded attempts with a split by device group (doc/failures.md) |
 | R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.45 ps against 2.5 (stage, tt, 30 samples, full run, with the drawn taps' wire); the plan's 1.5 ps missed |
 | R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed; stress_v 1.320 V at ff_cold (met), 1.331 V at the crossing corner x_ss_hv_wcs (missed, vtc, full run) |
 | R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 235-324 ps over the six corners (vtc, full run; third VTC pass) |
@@ -33,7 +33,7 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 2131 s (35.5 min) on a clean clone against 30 (ramp in 2 segments, swing 1; the ramp at the slow corners on the extracted array ~15 min a segment) |
 | R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 153 ps at tt on the extracted array (110 budget) missed; sigma met at 2.45; lines within the power row |
 | R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp, extracted) |
-| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 306 ps at tt (arbiter, before the drawn taps' wire entered the bench); pin load 4.8 fF counted in C_L |
+| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 309-341 ps at tt over 30 samples (arbiter, schematic with the drawn taps' wire; 306 ps before it); pin load 4.8 fF counted in C_L |
 | R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | met: span 17.29 at tt (span, extracted); the sndr bench is not built |
 | case A | arbiter offset measured nowhere | arbiter bench, project row arbiter_offset_sigma (1 ps sigma, 30 samples) | missed (R14) |
 | case B | passives paired with transistors one way | crossings with passives swapped | run (doc/crossings.md): with the gate-capacitor dC the LSB no longer follows the passive corner (18.29-18.31 ps at tt) |

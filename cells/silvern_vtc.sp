@@ -12,9 +12,9 @@
 * third pass): sink 13 x 5.5 uA (replica at 0.75 V drain); node ~57 fF (5.7 fF MIM + ~22 fF detector
 * gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF wire) -> 0.791 ps/mV; trip
 * 0.431 V, headroom 168 mV; nref_start 0.599 V; err -1.89 mV (ss_cold -1.82 mV); detector ~112 uA,
-* delay 237 ps from trip to start at tt, 324 ps at ss_hot (above its 150 ps budget); vbn kick 4.0 mV;
-* 207.1 uW; stress_v 1.3200 V at ff_cold (the supply itself; device pairs below it); offset sigma
-* 10.46 mV (30 samples, seed 1). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
+* delay 237 ps from trip to start at tt, 326 ps at ss_hot (above its 150 ps budget); vbn kick 4.2 mV;
+* 205.8 uW; stress_v 1.3200 V (the supply; device pairs below it: 1.3106 V x_ss_hv_wcs, 1.3064 V
+* ff_cold); offset sigma 9.82 mV (30 samples, seed 1). Sizes, budgets: doc/sizing.md, "VTC".
 * The input half repeats the reference half line for line; only the source and output differ.
 .subckt silvern_vtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
 * ---------------- reference half: vref -> node nr -> start ----------------
@@ -56,10 +56,10 @@ XMe1pr per o2r vddq VDD sg13_lv_pmos w=2u l=0.13u    $ en = NOR(o2, smpd) from v
 XMe2pr enr smpd per VDD sg13_lv_pmos w=2u l=0.13u  $ inner PMOS on smpd: en rises only once the dummy has taken back the switch's charge
 XMe1nr enr smpd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
 XMe2nr enr o2r VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ pulls en down after o2 rises; small, so its Cgd overshoot on en stays inside the rails
-XMebpr enbr enr vddq VDD sg13_lv_pmos w=0.6u l=0.13u  $ en_b = not en from vddq: its Miller overshoot as en rises stays below VDD; dummy switch follows one gate later
+XMebpr enbr enr vddq VDD sg13_lv_pmos w=0.3u l=0.13u  $ en_b = not en from vddq; 0.3u: less Cgd from en (0.6u with the MIM to VSS: en_b 1.331 V at ss -20 C 1.32 V); dummy switch follows one gate later
 XMebnr enbr enr vssq VSS sg13_lv_nmos w=0.3u l=0.13u $ to vssq (~30 mV): its Miller undershoot as en falls stays above VSS (VDD to en_b on the dummy drain, stress_v)
 XCer enr VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on en: keeps the Miller overshoot of the NOR (o2 rising) inside the rails (stress_v, R16)
-XCebr enbr VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for the inverter's undershoot as en rises
+XCebr enbr vddq cap_cmim w=1.5u l=1.5u              $ ~3.4 fF from en_b to vddq, its own rail: as en rises the NOR draws vddq down ~45 mV and en_b with it, against en's Miller kick (R16)
 * detector (R6, R17): wide NMOS on the node against a switched PMOS current source from vbp_det
 * (~112 uA at tt), then two small inverters. The source is off in
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip
@@ -114,10 +114,10 @@ XMe1pi pei o2i vddq VDD sg13_lv_pmos w=2u l=0.13u    $ en = NOR(o2, smpd) from v
 XMe2pi eni smpd pei VDD sg13_lv_pmos w=2u l=0.13u  $ inner PMOS on smpd: en rises only once the dummy has taken back the switch's charge
 XMe1ni eni smpd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ parallel NMOS, minimum-ish
 XMe2ni eni o2i VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ pulls en down after o2 rises; small, so its Cgd overshoot on en stays inside the rails
-XMebpi enbi eni vddq VDD sg13_lv_pmos w=0.6u l=0.13u  $ en_b = not en from vddq: its Miller overshoot as en rises stays below VDD; dummy switch follows one gate later
+XMebpi enbi eni vddq VDD sg13_lv_pmos w=0.3u l=0.13u  $ en_b = not en from vddq; 0.3u: less Cgd from en (0.6u with the MIM to VSS: en_b 1.331 V at ss -20 C 1.32 V); dummy switch follows one gate later
 XMebni enbi eni vssq VSS sg13_lv_nmos w=0.3u l=0.13u $ to vssq (~30 mV): its Miller undershoot as en falls stays above VSS (VDD to en_b on the dummy drain, stress_v)
 XCei eni VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on en: keeps the Miller overshoot of the NOR (o2 rising) inside the rails (stress_v, R16)
-XCebi enbi VSS cap_cmim w=1.5u l=1.5u               $ ~3.4 fF on en_b: same for the inverter's undershoot as en rises
+XCebi enbi vddq cap_cmim w=1.5u l=1.5u              $ ~3.4 fF from en_b to vddq, its own rail: as en rises the NOR draws vddq down ~45 mV and en_b with it, against en's Miller kick (R16)
 * detector (R6, R17): wide NMOS on the node against a switched PMOS current source from vbp_det
 * (~112 uA at tt), then two small inverters. The source is off in
 * sampling (the node is far above trip: the current would be wasted) and once the node is below trip

@@ -237,6 +237,43 @@ Stress: stress_v 1.32007 V at ff_cold was the input node at 0.044 V against smp_
 1.364 V at the start of sampling (not the quiet rail). A 3.4 fF MIM on smp_b: 1.3200 V (the
 supply; largest device pair 1.3193 V), err at ss_cold -1.74 mV, clk->smp unchanged.
 
+## VTC, fourth pass: stress_v at x_ss_hv_wcs (scratch clone)
+
+- **en_b overshot VDD at the first conversion after rest.** stress_v 1.331 V at x_ss_hv_wcs (ss,
+  -20 C, 1.32 V, wcs), vtc bench, schematic. A copy of the bench deck that echoes every terminal
+  pair it checks (build/scratch, not committed) named the pair: en_b (enbr and enbi alike) to VSS,
+  i.e. the gate of the dummy drain XMdm to its bulk (and the drain of XMebn to its bulk), 1.3310 V
+  at 2.28 ns, the first conversion. Mechanism: at rest vddq sits only the bleed's drop across XRq below
+  VDD (13 mV: 1.3066 V), and en's rise couples into en_b through the en_b
+  inverter's gate-drain capacitance before its NMOS takes over: en_b rose +24 mV over its rest
+  (+17 mV at tt, +13.5 mV at ff_cold). In steady conversions the logic's current holds vddq
+  ~0.1 V lower and en_b peaks at 1.272 V; the same start-up edge reached 1.2036 V at tt (above
+  that corner's 1.2 V supply) and 1.3193 V at ff_cold. Tried (one run each of the bench deck at
+  x_ss_hv_wcs, schematic; largest listed pair, det_delay, vtc_uw; offset where run:
+  `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`, 10.48 mV before):
+  - bleed XMqb 0.15u -> 0.2u / 0.3u: 1.3261 / 1.3161 V; 0.3u costs +2.3 uW at tt, offset 10.60 mV.
+  - en_b MIM 1.5u -> 2.1u (to VSS): 1.3239 V, +2.2 uW at x_ss_hv_wcs.
+  - en_b inverter NMOS 0.3u -> 0.6u: 1.3353 V (more Cgd); -> 0.15u: 1.3265 V.
+  - en_b inverter PMOS 0.6u -> 0.4u / 0.3u: 1.3296 / 1.3289 V.
+  - both minimum (0.15u / 0.15u): 1.3154 V, -2.0 uW at tt, det_delay within 0.9 ps; with the
+    bleed at 0.2u: 1.3104 V, but offset 11.28 mV (the minimum inverter's mismatch moves when
+    the dummy lets go of the sink).
+  - en_b's MIM from en_b to vddq instead of VSS: 1.3167 V, offset 10.16 mV (seed 1). As en
+    rises the NOR draws vddq down ~45 mV (the first edge), and the MIM takes en_b down with it,
+    against the inverter's Cgd kick. With the NMOS at 0.15u as well: 1.3126 V, offset 11.61 mV;
+    with the bleed at 0.2u: 1.3120 V, offset 10.20 mV; with en's MIM to vddq as well: 1.3202 V
+    (en then draws less from vddq at its rise, so the cancelling sag is gone).
+  Fix (kept): en_b's MIM to vddq and the en_b PMOS 0.6u -> 0.3u: largest listed pair 1.3106 V at
+  x_ss_hv_wcs, 1.3064 V at ff_cold, 1.1886 V at tt (stress_v now reads the supply, 1.3200 V);
+  offset 9.82 mV (seed 1; 10.11 mV against 10.18 mV before with `--seed 2`, so the gain is mostly
+  the draw); vtc_uw 205.8 uW at tt (207.1 before). Cost: det_delay +1.4 ps at ss_hot (325.7 ps):
+  the MIM's draw on vddq as en_b falls lowers en by ~13 mV through the ramp (the MIM alone,
+  ss_hot), where ds sits at ~0.26 V, near the clamp's turn-on (vclamp 0.78 V), so the node likely
+  gets less of the sink (not measured apart); gain 0.881 -> 0.906 ps/mV at
+  ss_hot; vbn kick 4.04 -> 4.16 mV at tt. Not fixed here: smpd (not smp_b, XMdp/XMdn in the VTC)
+  and smp_b overshoot to 1.395 / 1.376 V at x_ss_hv_wcs at every conversion; NMOS gates on them
+  (XMe1n, XMh1n, XMdn: gate to bulk) are not in the row's device list.
+
 ## Revision 2: integration (cells as landed)
 
 Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BENCH --corner ...`.

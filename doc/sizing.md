@@ -392,6 +392,39 @@ What this suggests:
 
 ## VTC
 
+**Fourth pass (en_b at the first conversion, x_ss_hv_wcs).** Commands, run in this clone
+(schematic): `signoff sim signoff/silvern.toml vtc --corner x_ss_hv_wcs -j 1`, then
+`signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold,x_ss_lv_bcs,x_ss_hv_wcs -j 2`,
+`signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2` (and `--seed 2`).
+
+Hand sum (en_b at the first en edge after rest; cause and attempts in doc/failures.md):
+- C_enb ~ 3.4 fF MIM + XMdm gate (1u x 0.13u, ~1.5 fF) + drains ~0.5 fF ~ 5.4 fF.
+- Kick from en through the inverter's Cgd (~0.3 fF/um): 0.6u + 0.3u -> ~0.27 fF; en rises ~0.6 V
+  before the NMOS wins: 0.27 / 5.4 x 0.6 V ~ +30 mV (bench: +24 mV at x_ss_hv_wcs). The rest
+  level is vddq = VDD - 13 mV (bleed only), so en_b passes VDD by ~11 mV.
+- vddq sags as both en nodes charge from it: 2 x ~8 fF (MIM, XMen gate, drains) x 1.1 V ~ 18 fC
+  on Cq's 0.34 pF ~ 50 mV (bench: 44 mV at the first edge). With en_b's MIM on vddq instead of VSS, en_b follows
+  that sag by 3.4 / 5.4: ~ -28 mV; the PMOS at 0.3u leaves ~0.18 fF of Cgd, ~ +20 mV. Net ~ -8 mV
+  by hand; bench +4 mV over the rest (1.3106 V). No DC current is added.
+
+| figure (fourth pass) | tt | ss_hot | ss_cold | ff_cold | x_ss_lv_bcs | x_ss_hv_wcs | third pass (tt / worst) |
+|---|---|---|---|---|---|---|---|
+| stress_v, V | 1.2000 | 1.0865 | 1.1083 | 1.3200 | 1.1197 | 1.3200 | 1.204 / 1.331 x_ss_hv_wcs |
+| largest listed device pair, V | 1.1886 (en_b) | 1.0865 | 1.1083 | 1.3064 (en_b) | 1.1197 | 1.3106 (en_b) | |
+| det_delay_ps | 236.55 | 325.74 | 295.91 | 234.41 | 300.35 | 253.33 | 236.83 / 324.33 ss_hot |
+| vtc_uw | 205.8 | 178.5 | 159.8 | 235.6 | 159.0 | 222.3 | 207.1 / 236.9 ff_cold |
+| gain_ps_per_mv | 0.794 | 0.906 | 0.911 | 0.839 | 0.878 | 0.853 | 0.791 / 0.895 ss_cold |
+| inl_ps | 0.48 | 2.89 | 1.78 | 0.87 | 1.90 | 0.61 | 0.35 / 2.55 ss_hot |
+| vbn_kick_mv | 4.16 | 3.53 | 4.34 | 4.87 | 5.47 | 4.13 | 4.04 / 5.47 x_ss_lv_bcs |
+| err_in_mv | -1.89 | -1.47 | -1.81 | -2.48 | -1.74 | -2.05 | unchanged |
+| headroom_mv | 168.4 | 112.3 | 100.5 | 173.0 | 101.4 | 93.7 | 167.9 / 93.6 x_ss_hv_wcs |
+
+Offset (30 samples, tt): **9.82 mV** at the row's seed (row 10 mV: met, little margin), 10.11 mV
+with `--seed 2` (10.18 mV before): the change moves the offset little; the gain at seed 1 is
+mostly the draw. The planted fault (tests/faults/vtc_detector_width_slip.patch, applied to the
+clone and reverted) makes the row fail: 14.01 mV. Not changed: smpd and smp_b overshoot VDD
+(1.395 / 1.376 V at x_ss_hv_wcs) on gates that the row does not list (doc/failures.md).
+
 **Third pass (detector current, smp_b overshoot).** Commands, run in this clone at the third
 pass's commit (schematic): `signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold -j 2`,
 `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`,

@@ -274,6 +274,46 @@ supply; largest device pair 1.3193 V), err at ss_cold -1.74 mV, clk->smp unchang
   and smp_b overshoot to 1.395 / 1.376 V at x_ss_hv_wcs at every conversion; NMOS gates on them
   (XMe1n, XMh1n, XMdn: gate to bulk) are not in the row's device list.
 
+## VTC, fourth pass: a tracking clamp bias for the detector (scratch clone; not kept)
+
+One attempt at det_delay (row 150 ps; 236.6 tt .. 325.7 ps ss_hot on the kept circuit). Form: an
+NMOS clamp per half from the switched rail pg onto dn (w=6u l=0.13u, rail switch XMg 2u -> 6u to
+carry its current), its gate on a shared bias vcd = V_M + Vgs, where V_M is a shorted copy of the
+first inverter (0.3u/0.13u PMOS, 2u/0.25u NMOS, in = out) and Vgs a diode copy of the clamp
+(6u/0.13u) fed 5 uA from vbp_det, the same 5 uA taken back out of V_M by a 0.3u/3u NMOS on
+vclamp, 96 fF MIM on vcd. The clamp holds dn at V_M less the clamp's extra Vgs at its larger
+current, so dn should sit within ~0.1 V of the first inverter's threshold before the trip.
+Runs: copies of the vtc bench deck (build/scratch, not committed), schematic; in these copies the
+bench's replica detector got the same clamp on vcd, so trip_v and det_delay_ps read the clamped
+detector (without it the bench reads the old trip: 168.6 ps at tt for the first form below, of
+which ~50 ps was the trip moving up).
+
+| corner | det_delay_ps | trip_v | headroom_mv | vtc_uw | err_in_mv | gain ps/mV |
+|---|---|---|---|---|---|---|
+| tt | 196.5 (236.6) | 0.466 (0.431) | 151.7 | 292.0 (205.8) | -4.77 (-1.89) | 0.765 (0.794) |
+| ss_hot | 254.9 (325.7) | 0.489 | 124.1 | 242.1 (178.5) | -4.44 (-1.47) | 0.886 (0.906) |
+| ss_cold | 230.5 (295.9) | 0.510 | 106.8 | 225.0 (159.8) | -6.39 (-1.81) | 0.899 (0.911) |
+| ff_cold | 154.3 (234.4) | 0.430 | 194.2 | 368.9 (235.6) | -4.33 (-2.48) | 0.786 (0.839) |
+| x_ss_lv_bcs | 230.1 (300.4) | 0.505 | 112.9 | 222.6 (159.0) | -6.19 (-1.74) | 0.866 (0.878) |
+| x_ss_hv_wcs | 196.1 (253.3) | 0.540 (0.508) | 83.9 (93.7) | 311.3 (222.3) | -6.68 (-2.05) | 0.813 (0.853) |
+
+(kept circuit in brackets). stress_v still met (largest pair 1.3108 V at x_ss_hv_wcs, 1.3106 V kept). Offset with
+the clamp in the cell (`signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`,
+then reverted): 11.22 mV against 9.82 mV. The bias alone (no clamp) costs 19.9 uW at tt, the
+replica inverter's through current at its threshold.
+Earlier forms in the same attempt: a 2u clamp on a quarter-size replica (0.15u/0.26u, 1u/0.5u)
+with a 0.5u diode and no take-back: 219.7 ps tt, 290.5 ss_hot, trip +57 mV at tt, +57 uW; the
+6u clamp with a 3u diode (smaller margin; either replica): 178-181 ps at tt, but at x_ss_hv_wcs the clamp alone
+lifted dn past the threshold (the replica detector read trip 0.6 V, det_delay 524-528 ps).
+Why not kept: 105 ps still above the row at ss_hot; +86 uW at tt (+42 %), +133 uW at ff_cold
+(the clamp feeds the detector NMOS's current beyond the source's through the ramp; not split
+out by device); the sampled error grows 1.7-3.6x (likely dn's jump to the clamp level as pg turns on at the
+end of sampling, through the detector's Cgd: the node steps +20 mV there; nref_start +17 mV); the gain falls 3.6 % at tt
+(likely the detector NMOS in saturation with dn high, i.e. less gate capacitance on the node); the
+offset misses its row. The inverters after dn (o1 ~40 ps, start ~45 ps at tt) stay; with an
+ideal clamp the third pass reached 163 ps at tt. Next: a detector whose excess current above the
+trip is bounded (a current-limited clamp), or a faster first stage; not tried here.
+
 ## Revision 2: integration (cells as landed)
 
 Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BENCH --corner ...`.

@@ -425,6 +425,15 @@ mostly the draw. The planted fault (tests/faults/vtc_detector_width_slip.patch, 
 clone and reverted) makes the row fail: 14.01 mV. Not changed: smpd and smp_b overshoot VDD
 (1.395 / 1.376 V at x_ss_hv_wcs) on gates that the row does not list (doc/failures.md).
 
+Detector delay, the fourth pass's attempt (not kept; figures in doc/failures.md): a clamp from
+pg onto dn whose gate tracks the first inverter's threshold (shorted copy of the inverter plus a
+diode copy of the clamp). Hand sum, tt: with dn held ~0.1 V below V_M ~0.45 V, dn's last swing
+is 20 fF x 0.1 V / 112 uA ~ 18 ps instead of ~89 ps, so ~57 + 18 + 85 ~ 160 ps; the bench gave
+196.5 ps (trip +35 mV). dn still starts low while the detector NMOS carries far more than its
+trip current (seen on the 2u clamp's waveforms: dn 0.13-0.22 V with the node near 0.6 V), and the
+replica's through current (19.9 uW) and the clamp's (~66 uW) add 42 % to the VTC's power. 150 ps at ss_hot would need ~110 ps at tt: the two
+inverters after dn alone take ~85 ps.
+
 **Third pass (detector current, smp_b overshoot).** Commands, run in this clone at the third
 pass's commit (schematic): `signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold -j 2`,
 `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`,

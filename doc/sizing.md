@@ -424,6 +424,9 @@ with `--seed 2` (10.18 mV before): the change moves the offset little; the gain 
 mostly the draw. The planted fault (tests/faults/vtc_detector_width_slip.patch, applied to the
 clone and reverted) makes the row fail: 14.01 mV. Not changed: smpd and smp_b overshoot VDD
 (1.395 / 1.376 V at x_ss_hv_wcs) on gates that the row does not list (doc/failures.md).
+Span with the fourth pass (`make layout`, then `signoff sim signoff/silvern.toml span --corner
+tt,ss_hot -j 2`: VTC schematic, array from the drawn layout's extraction): 17.36 LSB tt, 15.53
+ss_hot (README's CI run before: 17.29 / 15.09), the gain's +0.4 % / +2.9 %; rows met.
 
 Detector delay, the fourth pass's attempt (not kept; figures in doc/failures.md): a clamp from
 pg onto dn whose gate tracks the first inverter's threshold (shorted copy of the inverter plus a

@@ -403,7 +403,7 @@ Hand sum (en_b at the first en edge after rest; cause and attempts in doc/failur
   before the NMOS wins: 0.27 / 5.4 x 0.6 V ~ +30 mV (bench: +24 mV at x_ss_hv_wcs). The rest
   level is vddq = VDD - 13 mV (bleed only), so en_b passes VDD by ~11 mV.
 - vddq sags as both en nodes charge from it: 2 x ~8 fF (MIM, XMen gate, drains) x 1.1 V ~ 18 fC
-  on Cq's 0.34 pF ~ 50 mV (bench: 44 mV at the first edge). With en_b's MIM on vddq instead of VSS, en_b follows
+  on Cq's 0.34 pF ~ 50 mV (bench: 44 mV by en_b's first peak). With en_b's MIM on vddq instead of VSS, en_b follows
   that sag by 3.4 / 5.4: ~ -28 mV; the PMOS at 0.3u leaves ~0.18 fF of Cgd, ~ +20 mV. Net ~ -8 mV
   by hand; bench +4 mV over the rest (1.3106 V). No DC current is added.
 
@@ -416,7 +416,7 @@ Hand sum (en_b at the first en edge after rest; cause and attempts in doc/failur
 | gain_ps_per_mv | 0.794 | 0.906 | 0.911 | 0.839 | 0.878 | 0.853 | 0.791 / 0.895 ss_cold |
 | inl_ps | 0.48 | 2.89 | 1.78 | 0.87 | 1.90 | 0.61 | 0.35 / 2.55 ss_hot |
 | vbn_kick_mv | 4.16 | 3.53 | 4.34 | 4.87 | 5.47 | 4.13 | 4.04 / 5.47 x_ss_lv_bcs |
-| err_in_mv | -1.89 | -1.47 | -1.81 | -2.48 | -1.74 | -2.05 | unchanged |
+| err_in_mv | -1.89 | -1.47 | -1.81 | -2.48 | -1.74 | -2.05 | within 0.02 mV |
 | headroom_mv | 168.4 | 112.3 | 100.5 | 173.0 | 101.4 | 93.7 | 167.9 / 93.6 x_ss_hv_wcs |
 
 Offset (30 samples, tt): **9.82 mV** at the row's seed (row 10 mV: met, little margin), 10.11 mV

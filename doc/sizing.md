@@ -427,6 +427,13 @@ clone and reverted) makes the row fail: 14.01 mV. Not changed: smpd and smp_b ov
 Span with the fourth pass (`make layout`, then `signoff sim signoff/silvern.toml span --corner
 tt,ss_hot -j 2`: VTC schematic, array from the drawn layout's extraction): 17.36 LSB tt, 15.53
 ss_hot (README's CI run before: 17.29 / 15.09), the gain's +0.4 % / +2.9 %; rows met.
+Slice (`signoff sim signoff/silvern.toml ramp --corner tt -j 2`, then `--corner
+ff_cold,x_ss_hv_wcs -j 2`; array extracted): 16 codes and 0 reversals at all three; capture /
+hold margin 170.8 / 1296.6 ps tt (the third-pass cell in the same clone and command: 204.6 /
+1304.9), 1119.5 / 1041.7 ff_cold, 408.8 / 1213.7 x_ss_hv_wcs (CI run before: 1114.6 / 1047.4,
+308.8 / 1223.1); power 0.8035 mW tt (0.8049). At tt decide_last moved 3795.4 -> 3829.2 ps while
+decide_first moved 8 ps earlier (the VTC's start): the last decision is an arbiter's, whose
+resolution time depends on how near its tie the edges fall; not traced further.
 
 Detector delay, the fourth pass's attempt (not kept; figures in doc/failures.md): a clamp from
 pg onto dn whose gate tracks the first inverter's threshold (shorted copy of the inverter plus a

@@ -237,6 +237,83 @@ Stress: stress_v 1.32007 V at ff_cold was the input node at 0.044 V against smp_
 1.364 V at the start of sampling (not the quiet rail). A 3.4 fF MIM on smp_b: 1.3200 V (the
 supply; largest device pair 1.3193 V), err at ss_cold -1.74 mV, clk->smp unchanged.
 
+## VTC, fourth pass: stress_v at x_ss_hv_wcs (scratch clone)
+
+- **en_b overshot VDD at the first conversion after rest.** stress_v 1.331 V at x_ss_hv_wcs (ss,
+  -20 C, 1.32 V, wcs), vtc bench, schematic. A copy of the bench deck that echoes every terminal
+  pair it checks (build/scratch, not committed) named the pair: en_b (enbr and enbi alike) to VSS,
+  i.e. the gate of the dummy drain XMdm to its bulk (and the drain of XMebn to its bulk), 1.3310 V
+  at 2.28 ns, the first conversion. Mechanism: at rest vddq sits only the bleed's drop across XRq below
+  VDD (13 mV: 1.3066 V), and en's rise couples into en_b through the en_b
+  inverter's gate-drain capacitance before its NMOS takes over: en_b rose +24 mV over its rest
+  (+17 mV at tt, +13.5 mV at ff_cold). In steady conversions the logic's current holds vddq
+  ~0.1 V lower and en_b peaks at 1.272 V; the same start-up edge reached 1.2036 V at tt (above
+  that corner's 1.2 V supply) and 1.3193 V at ff_cold. Tried (one run each of the bench deck at
+  x_ss_hv_wcs, schematic; largest listed pair, det_delay, vtc_uw; offset where run:
+  `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`, 10.48 mV before):
+  - bleed XMqb 0.15u -> 0.2u / 0.3u: 1.3261 / 1.3161 V; 0.3u costs +2.3 uW at tt, offset 10.60 mV.
+  - en_b MIM 1.5u -> 2.1u (to VSS): 1.3239 V, +2.2 uW at x_ss_hv_wcs.
+  - en_b inverter NMOS 0.3u -> 0.6u: 1.3353 V (more Cgd); -> 0.15u: 1.3265 V.
+  - en_b inverter PMOS 0.6u -> 0.4u / 0.3u: 1.3296 / 1.3289 V.
+  - both minimum (0.15u / 0.15u): 1.3154 V, -2.0 uW at tt, det_delay within 0.9 ps; with the
+    bleed at 0.2u: 1.3104 V, but offset 11.28 mV (the minimum inverter's mismatch moves when
+    the dummy lets go of the sink).
+  - en_b's MIM from en_b to vddq instead of VSS: 1.3167 V, offset 10.16 mV (seed 1). As en
+    rises the NOR draws vddq down ~45 mV (the first edge), and the MIM takes en_b down with it,
+    against the inverter's Cgd kick. With the NMOS at 0.15u as well: 1.3126 V, offset 11.61 mV;
+    with the bleed at 0.2u: 1.3120 V, offset 10.20 mV; with en's MIM to vddq as well: 1.3202 V
+    (en then draws less from vddq at its rise, so the cancelling sag is gone).
+  Fix (kept): en_b's MIM to vddq and the en_b PMOS 0.6u -> 0.3u: largest listed pair 1.3106 V at
+  x_ss_hv_wcs, 1.3064 V at ff_cold, 1.1886 V at tt (stress_v now reads the supply, 1.3200 V);
+  offset 9.82 mV (seed 1; 10.11 mV against 10.18 mV before with `--seed 2`, so the gain is mostly
+  the draw); vtc_uw 205.8 uW at tt (207.1 before). Cost: det_delay +1.4 ps at ss_hot (325.7 ps):
+  the MIM's draw on vddq as en_b falls lowers en by ~13 mV through the ramp (the MIM alone,
+  ss_hot), where ds sits at ~0.26 V, near the clamp's turn-on (vclamp 0.78 V), so the node likely
+  gets less of the sink (not measured apart); gain 0.881 -> 0.906 ps/mV at
+  ss_hot; vbn kick 4.04 -> 4.16 mV at tt. Not fixed here: smpd (not smp_b, XMdp/XMdn in the VTC)
+  and smp_b overshoot to 1.395 / 1.376 V at x_ss_hv_wcs at every conversion; NMOS gates on them
+  (XMe1n, XMh1n, XMdn: gate to bulk) are not in the row's device list.
+
+## VTC, fourth pass: a tracking clamp bias for the detector (scratch clone; not kept)
+
+One attempt at det_delay (row 150 ps; 236.6 tt .. 325.7 ps ss_hot on the kept circuit). Form: an
+NMOS clamp per half from the switched rail pg onto dn (w=6u l=0.13u, rail switch XMg 2u -> 6u to
+carry its current), its gate on a shared bias vcd = V_M + Vgs, where V_M is a shorted copy of the
+first inverter (0.3u/0.13u PMOS, 2u/0.25u NMOS, in = out) and Vgs a diode copy of the clamp
+(6u/0.13u) fed 5 uA from vbp_det, the same 5 uA taken back out of V_M by a 0.3u/3u NMOS on
+vclamp, 96 fF MIM on vcd. The clamp holds dn at V_M less the clamp's extra Vgs at its larger
+current, so dn should sit within ~0.1 V of the first inverter's threshold before the trip.
+Runs: copies of the vtc bench deck (build/scratch, not committed), schematic; in these copies the
+bench's replica detector got the same clamp on vcd, so trip_v and det_delay_ps read the clamped
+detector (without it the bench reads the old trip: 168.6 ps at tt for the first form below, of
+which ~50 ps was the trip moving up).
+
+| corner | det_delay_ps | trip_v | headroom_mv | vtc_uw | err_in_mv | gain ps/mV |
+|---|---|---|---|---|---|---|
+| tt | 196.5 (236.6) | 0.466 (0.431) | 151.7 | 292.0 (205.8) | -4.77 (-1.89) | 0.765 (0.794) |
+| ss_hot | 254.9 (325.7) | 0.489 | 124.1 | 242.1 (178.5) | -4.44 (-1.47) | 0.886 (0.906) |
+| ss_cold | 230.5 (295.9) | 0.510 | 106.8 | 225.0 (159.8) | -6.39 (-1.81) | 0.899 (0.911) |
+| ff_cold | 154.3 (234.4) | 0.430 | 194.2 | 368.9 (235.6) | -4.33 (-2.48) | 0.786 (0.839) |
+| x_ss_lv_bcs | 230.1 (300.4) | 0.505 | 112.9 | 222.6 (159.0) | -6.19 (-1.74) | 0.866 (0.878) |
+| x_ss_hv_wcs | 196.1 (253.3) | 0.540 (0.508) | 83.9 (93.7) | 311.3 (222.3) | -6.68 (-2.05) | 0.813 (0.853) |
+
+(kept circuit in brackets). stress_v still met (largest pair 1.3108 V at x_ss_hv_wcs, 1.3106 V kept). Offset with
+the clamp in the cell (`signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`,
+then reverted): 11.22 mV against 9.82 mV. The bias alone (no clamp) costs 19.9 uW at tt, the
+replica inverter's through current at its threshold.
+Earlier forms in the same attempt: a 2u clamp on a quarter-size replica (0.15u/0.26u, 1u/0.5u)
+with a 0.5u diode and no take-back: 219.7 ps tt, 290.5 ss_hot, trip +57 mV at tt, +57 uW; the
+6u clamp with a 3u diode (smaller margin; either replica): 178-181 ps at tt, but at x_ss_hv_wcs the clamp alone
+lifted dn past the threshold (the replica detector read trip 0.6 V, det_delay 524-528 ps).
+Why not kept: 105 ps still above the row at ss_hot; +86 uW at tt (+42 %), +133 uW at ff_cold
+(the clamp feeds the detector NMOS's current beyond the source's through the ramp; not split
+out by device); the sampled error grows 1.7-3.6x (likely dn's jump to the clamp level as pg turns on at the
+end of sampling, through the detector's Cgd: the node steps +20 mV there; nref_start +17 mV); the gain falls 3.6 % at tt
+(likely the detector NMOS in saturation with dn high, i.e. less gate capacitance on the node); the
+offset misses its row. The inverters after dn (o1 ~40 ps, start ~45 ps at tt) stay; with an
+ideal clamp the third pass reached 163 ps at tt. Next: a detector whose excess current above the
+trip is bounded (a current-limited clamp), or a faster first stage; not tried here.
+
 ## Revision 2: integration (cells as landed)
 
 Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BENCH --corner ...`.

@@ -22,7 +22,8 @@ silvern vtc bench: VTC gain, node capacitance, trip, headroom, sampling error, b
 *                    the sampling switches XMsp (PMOS, gate smp_b, well on the source), their dummies
 *                    XMsd and recharge helpers XMsh, the sink cascodes XMcs (drain up to VDD through
 *                    the dummy drain), the steering switches XMen and XMdm and the clamps XMcl, both
-*                    halves; the project row reads it at ff_cold, where the 1.0 V input is applied
+*                    halves, and the gates on smp, smp_b and smpd (the clock buffer's outputs and the
+*                    dummies' inverter) against both rails; the row reads it at every corner
 .csparam vdd0={vdd}
 
 vdd VDD 0 {vdd}
@@ -268,6 +269,33 @@ if sv > stress_v
   let stress_v = sv
 end
 let sv = vecmax(abs(v(VDDV) - v(xvtc.vclamp)))
+if sv > stress_v
+  let stress_v = sv
+end
+* the gates that the clock buffer and the steering inverter drive (smp: XMg; smp_b: XMh1n, XMh2p,
+* XMdp, XMdn and the switches; smpd: XMe1n, XMe2p and the dummies), each against both rails, so a
+* logic edge's overshoot past a rail counts as the device pair it stresses
+let sv = vecmax(abs(v(smp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(smp_b)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.smpd)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(smp)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(smp_b)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(VDDV) - v(xvtc.smpd)))
 if sv > stress_v
   let stress_v = sv
 end

@@ -543,3 +543,19 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   capacitors): sigma 4.64 ps, mean +7.5 ps (-3.2 to +18.2), resolve_ps 309-341 ps. The 3.06 ps of
   the second pass was measured before the tap wire entered the bench: ~8 fF more on each tap
   slows the edge at the pins, and the same threshold spread becomes more time.
+
+## Stress on the clock and steering gates (row stress_v)
+
+- **The logic that drives smp, smp_b and smpd swings past both rails.** The vtc bench's stress
+  list held the switch, dummy, helper, cascode, steering and clamp devices, but not the gates
+  that the clock buffer's outputs (smp, smp_b) and the dummies' inverter (smpd) drive with a
+  source on a rail (XMg, XMh1n, XMh2p, XMdp, XMdn, XMe1n, XMe2p). Once added, each of those
+  nodes against both rails (`signoff sim signoff/silvern.toml vtc --corner x_ss_hv_wcs,ff_cold,tt
+  -j 2`, schematic): stress_v 1.397 V at x_ss_hv_wcs, 1.386 V at ff_cold, 1.265 V at tt; at
+  x_ss_hv_wcs smp peaks at 1.397 V, smpd 1.396 V, smp_b 1.376 V, and VDD minus each node's low
+  1.370 / 1.387 / 1.352 V (a scratch copy of that run's deck printing each node). Cause: the
+  Miller kick of a CMOS edge, ~C_gd / C_out x VDD before the output moves (~0.9 fF of overlap
+  against ~17 fF on smpd: ~70 mV). Fix: open. A capacitor on each node halves the kick for
+  twice its C, and the sink's turn-on after the clk fall already takes 463 ps at ss_cold (the
+  slow-corner timing above); the lines, arbiters and kit cells are not in the list and were not
+  checked for the same kick.

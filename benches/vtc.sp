@@ -19,7 +19,7 @@ silvern vtc bench: VTC gain, node capacitance, trip, headroom, sampling error, b
 *   clk_smp_ps, smp_edge_ps, clkbuf_uw, vtc_uw, bias_uw   clock buffer timing and block powers
 *   stress_v         largest voltage across any terminal pair (g-s, g-d, d-s, each to the bulk) over
 *                    the whole transient, among the VTC devices a boost or a cascode can stress (R16):
-*                    the sampling switches XMsp (PMOS, gate smp_b, well on the source), their dummies
+*                    the sampling switches XMsp (PMOS, gate smp_b, well wr/wi held by XMws), their dummies
 *                    XMsd and recharge helpers XMsh, the sink cascodes XMcs (drain up to VDD through
 *                    the dummy drain), the steering switches XMen and XMdm and the clamps XMcl, both
 *                    halves; the project row reads it at ff_cold, where the 1.0 V input is applied
@@ -65,7 +65,7 @@ vrsk drs 0 0.75
 .save v(start) v(stop) v(smp) v(smp_b) v(clk) v(vbn_vtc) v(xvtc.nr) v(xvtc.ni) v(xvtc.enr)
 .save v(grep) v(o1rep) i(vrsk) i(vmc) i(vmv) i(vmb)
 .save v(vin) v(vref) v(VDDV) v(xvtc.eni) v(xvtc.enbr) v(xvtc.enbi) v(xvtc.dsr) v(xvtc.dsi)
-.save v(xvtc.skr) v(xvtc.ski) v(xvtc.vclamp) v(xvtc.hgr) v(xvtc.hgi) v(xvtc.smpd)
+.save v(xvtc.skr) v(xvtc.ski) v(xvtc.vclamp) v(xvtc.hgr) v(xvtc.hgi) v(xvtc.smpd) v(xvtc.wr) v(xvtc.wi)
 
 .control
 shell date +%s.%N | tee vtc_t0.txt
@@ -356,6 +356,40 @@ if sv > stress_v
   let stress_v = sv
 end
 let sv = vecmax(abs(v(xvtc.enbi)))
+if sv > stress_v
+  let stress_v = sv
+end
+* the switches', dummies' and well switches' well (wr, wi) is held apart from the source in conversion:
+* each of their terminals to it
+let sv = vecmax(abs(v(xvtc.nr) - v(xvtc.wr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.ni) - v(xvtc.wi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(smp_b) - v(xvtc.wr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(smp_b) - v(xvtc.wi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.smpd) - v(xvtc.wr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(xvtc.smpd) - v(xvtc.wi)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(vref) - v(xvtc.wr)))
+if sv > stress_v
+  let stress_v = sv
+end
+let sv = vecmax(abs(v(vin) - v(xvtc.wi)))
 if sv > stress_v
   let stress_v = sv
 end

@@ -2,9 +2,11 @@
 * smp_b = its inverse (high = conversion phase).
 * Ports: clk smp smp_b VDD VSS
 * Loads (silvern_vtc, both halves): smp ~8 fF (bootstrap X-node switches, steering NORs, wire),
-* smp_b ~12 fF (TG PMOS gates, bootstrap discharge switches, wire).
+* smp_b ~12 fF (TG PMOS gates, bootstrap discharge switches, wire), ~22 fF since the VTC's two 4u well
+* switches (fourth VTC pass: clkbuf 48.5 -> 52.0 uW at tt, 60.4 -> 64.8 uW at ff_cold).
 * Operating point (tt, 1.2 V, 250 MHz, 30 ps input edges, benches/vtc.sp, schematic): clk->smp 75 ps
-* (ss 113.5, ff 51.7), smp edge 33.8 ps (20-80 %), smp_b ~one gate after smp; 48.5 uW (ff_cold 60.4 uW).
+* (ss 113.5, ff 51.7), smp edge 33.8 ps (20-80 %), smp_b ~one gate after smp; 52.0 uW (ff_cold 64.8 uW);
+* smp_edge_ps (the slower of smp's rise and smp_b's fall) 38.7 ps at tt with the well switches.
 .subckt silvern_clkbuf clk smp smp_b VDD VSS
 * stage 1: small, so the bench's clock sees ~2 fF; fan-out ~3 into stage 2
 XMP1 a clk VDD VDD sg13_lv_pmos w=3u l=0.13u     $ 2:1 P:N for a mid-rail threshold

@@ -1,27 +1,35 @@
 * silvern_vtc — voltage-to-time converter: two matched halves (reference, input).
 * Ports: vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
-* In sampling (smp high) each node follows its source through one wide PMOS switch (gate smp_b,
-* well on its source: no boost, no device pair above VDD, R16); a helper NMOS lifts the node from
-* its rest point to the trip early in sampling and turns off long before the end (R4). A dummy PMOS
+* In sampling (smp high) each node follows its source through one wide PMOS switch (gate smp_b; its
+* well follows the source through a well switch in sampling and is held on a MIM in conversion, so a
+* source that moves in conversion does not move the node: no boost, no device pair above VDD, R16);
+* a helper NMOS lifts the node from its rest point to the trip early in sampling and turns off long
+* before the end (R4). A dummy PMOS
 * on a one-gate-later phase takes back the switch's charge. At conversion start an always-on,
 * cascoded sink of 13 repeated units is steered into each node (R5) until its own detector fires
 * (wide NMOS against a switched ~112 uA PMOS current source from vbp_det, R6), then into a dummy drain at
 * VDD. The reference crossing gives the rising start edge, the input crossing the rising stop edge
 * dt = C_node (vin - vref) / I_sink later. Both outputs return low in sampling.
-* Operating point (tt, 1.2 V, 27 C, Iref 10 uA; benches/vtc.sp and benches/offset.sp, schematic,
-* third pass): sink 13 x 5.5 uA (replica at 0.75 V drain); node ~57 fF (5.7 fF MIM + ~22 fF detector
-* gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF wire) -> 0.791 ps/mV; trip
-* 0.431 V, headroom 168 mV; nref_start 0.599 V; err -1.89 mV (ss_cold -1.82 mV); detector ~112 uA,
-* delay 237 ps from trip to start at tt, 324 ps at ss_hot (above its 150 ps budget); vbn kick 4.0 mV;
-* 207.1 uW; stress_v 1.3200 V at ff_cold (the supply itself; device pairs below it); offset sigma
-* 10.46 mV (30 samples, seed 1). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
+* Operating point (tt, 1.2 V, 27 C, Iref 10 uA; benches/vtc.sp, schematic, fourth pass: the sampled
+* well): sink 13 x 5.5 uA (replica at 0.75 V drain); node ~56 fF (5.7 fF MIM + ~22 fF detector
+* gate + switch, dummy, helper and steering junctions ~25 fF + 2 fF wire; the node's p+ junctions now
+* sit in series with the held well) -> 0.769 ps/mV (third pass, well on the source: 0.791); trip
+* 0.431 V, headroom 179 mV; nref_start 0.610 V; err -1.88 mV (ss_cold -1.77 / -2.12 mV reference /
+* input); detector ~112 uA, delay 236 ps from trip to start at tt (above its 150 ps budget); vbn kick
+* 4.1 mV; 207.4 uW; stress_v 1.3200 V at ff_cold (the supply itself); offset sigma 10.46 mV (30
+* samples, seed 1, third pass: not rerun). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
+* Input moving in conversion (swing bench, tt, array extracted): a 0.4 V step 0.5 ns into the
+* conversion moves the stop edge 5.2 ps (the well on the source: 45 ps).
 * The input half repeats the reference half line for line; only the source and output differ.
 .subckt silvern_vtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD VSS
 * ---------------- reference half: vref -> node nr -> start ----------------
-* sampling switch: one wide PMOS, well on its source (no body effect, no boost: R16), gate on smp_b.
+* sampling switch: one wide PMOS, gate on smp_b; its well is sampled with the source (no body effect, no
+* boost: R16) and held in conversion, so the source can move then without moving the node.
 * No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
-XMspr nr smp_b vref vref sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV
-XMsdr nr smpd nr vref sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMspr nr smp_b vref wr sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV; well on wr
+XMsdr nr smpd nr wr sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMwsr wr smp_b vref wr sg13_lv_pmos w=4u l=0.13u   $ well switch: the well wr follows vref in sampling (no body effect on the switch) and is held in conversion; a well on vref itself put ~13 % of a move of vref in conversion onto the node through its p+ junctions (swing bench); 4u settles the well after a 1.0 -> 0.6 V step at ss_cold to err_in -2.12 mV (2u with 60 fF: -3.07)
+XCwr wr VSS cap_cmim w=4.5u l=4.5u                 $ ~30 fF holds the well in conversion: a move of vref reaches it through the switches' source junctions (9 % at tt, swing bench), the node ~13 % of that (1.4 %)
 XMshr nr hgr vref VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends
 XMh1pr hqr o1r vddq VDD sg13_lv_pmos w=1u l=0.13u    $ hg = NOR(o1, smp_b) from vddq (~0.1 V below VDD): the NOR's Miller overshoot stays below VDD (stress_v); o1 on the outer PMOS
 XMh2pr hgr smp_b hqr VDD sg13_lv_pmos w=1u l=0.13u $ series PMOS of the NOR
@@ -76,10 +84,13 @@ XMo2pr o2r o1r VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ private copy of start for 
 XMo2nr o2r o1r VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ small: o1 stays light
 Cwor start VSS 2f                                    $ wire estimate: output to the line, ~20 um
 * ---------------- input half: vin -> node ni -> stop (line for line the reference half) ----------------
-* sampling switch: one wide PMOS, well on its source (no body effect, no boost: R16), gate on smp_b.
+* sampling switch: one wide PMOS, gate on smp_b; its well is sampled with the source (no body effect, no
+* boost: R16) and held in conversion, so the source can move then without moving the node.
 * No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
-XMspi ni smp_b vin vin sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV
-XMsdi ni smpd ni vin sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMspi ni smp_b vin wi sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV; well on wi
+XMsdi ni smpd ni wi sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMwsi wi smp_b vin wi sg13_lv_pmos w=4u l=0.13u   $ well switch: the well wi follows vin in sampling (no body effect on the switch) and is held in conversion; a well on vin itself put ~13 % of a move of vin in conversion onto the node through its p+ junctions (swing bench); 4u settles the well after a 1.0 -> 0.6 V step at ss_cold to err_in -2.12 mV (2u with 60 fF: -3.07)
+XCwi wi VSS cap_cmim w=4.5u l=4.5u                 $ ~30 fF holds the well in conversion: a move of vin reaches it through the switches' source junctions (9 % at tt, swing bench), the node ~13 % of that (1.4 %)
 XMshi ni hgi vin VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends
 XMh1pi hqi o1i vddq VDD sg13_lv_pmos w=1u l=0.13u    $ hg = NOR(o1, smp_b) from vddq (~0.1 V below VDD): the NOR's Miller overshoot stays below VDD (stress_v); o1 on the outer PMOS
 XMh2pi hgi smp_b hqi VDD sg13_lv_pmos w=1u l=0.13u $ series PMOS of the NOR

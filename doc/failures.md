@@ -416,3 +416,38 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   end was not run at 2 ps steps", so arbiter_offset_sigma has no value there (the device-group
   split met the same fault in one sample of ten). Cause: the bisection's coarse steps skip past
   one end of the fine bracket for some line skews. Fix: open (the row already misses; listed).
+
+## Swing wrong_codes: the input's sampling well (scratch clone)
+
+Runs: `signoff sim signoff/silvern.toml swing --corner tt -j 2` (the array extracted, the other
+blocks schematic), and a copy of its deck with the VTC's nodes, the start and stop edges, the
+biases and every tap saved (build/diag, not committed); `signoff sim signoff/silvern.toml vtc
+--corner ...` (schematic).
+
+- **The repeat, not the first conversion, read the wrong code.** wrong_codes 3 at tt (codes 15 13,
+  0 0, 7 7, 4 5, 11 10, 7 7). The bench applies level n 0.5 ns into conversion n-1, so every repeat
+  converts while the input steps to the next level. The VTC's start-stop skew of the first
+  conversion against the repeat: 1.0 V 318.7 / 273.3 ps (step to 0.6 V during the repeat),
+  0.8 V 156.1 / 146.4 (to 0.71), 0.71 V 86.1 / 103.9 (to 0.89), 0.89 V 225.0 / 215.6 (to 0.8),
+  0.8 V 155.31 / 155.32 (no step). The sampled node is the same at the sample instant (0.7083 V
+  both for 0.71 V) and the same until the step; 60 ps later it is 55 mV lower for the 0.4 V step
+  down (13.8 %) and 22 mV higher for the 0.18 V step up (12 %). Cause: the switch and its dummy
+  had their well on the source (vin), so the node's p+ junctions (switch drain, both dummy
+  diffusions, the dummy's channel, ~7 fF of ~57 fF) coupled any move of vin in conversion onto
+  the node. The lines, arbiters and biases were ruled out by the same run: the skew already
+  differs at the VTC's outputs, and the 0.8 V repeat after no step converts to 0.01 ps alike.
+  A step that comes after the node's trip (0.6 -> 0.8 V) still lifted the node above the trip
+  while the detector fired: 11 ps later stop, code unchanged.
+- **Well on VDD (switch and dummy).** Swing at tt: wrong_codes 0 (15 15 0 0 7 7 4 4 11 11 7 7).
+  vtc at ss_cold: the 0.6 V sample stops at 0.52 V (err -79 mV, headroom 27 mV): the body effect
+  (0.48 V source-to-well at 1.08 V) leaves the PMOS off at 0.6 V, and the helper only reaches the
+  trip. Not kept.
+- **Sampled well, well switch 2u, well capacitor 60 fF.** The well wi follows vin through its
+  own PMOS on smp_b and is held in conversion. Swing at tt: 0. vtc at ss_cold: err_in -3.07 mV
+  (err_ref -1.73): after a 1.0 -> 0.6 V step the well starts ~0.93 V and is still 17 mV above
+  vin at the sample instant, so the switch runs with a reverse body bias. Not kept.
+- **Sampled well, well switch 6u, 30 fF.** vtc: err_in -2.03 mV at ss_cold, gain 0.767 ps/mV at
+  tt; swing at tt 0, first against repeat 309.0 / 303.6 ps at 1.0 V (the wider switch's source
+  junction couples vin more), and the start edge ~7 ps later than with 4u (smp_b carries 2 x 2u
+  more gate). Not kept.
+- **Kept: well switch 4u, 30 fF** (figures in doc/sizing.md, VTC, fourth pass).

@@ -392,6 +392,58 @@ What this suggests:
 
 ## VTC
 
+**Fourth pass (the sampled well; swing wrong_codes).** Commands, run in a scratch clone:
+`signoff sim signoff/silvern.toml swing --corner tt -j 2` (and ss_cold; the array extracted, the
+other blocks schematic), `signoff sim signoff/silvern.toml vtc --corner tt,ss_cold,ff_cold -j 2`
+(schematic), and a copy of the swing deck with the VTC's nodes, the edges, the biases and the taps
+saved (build/diag, not committed). Cause and attempts: doc/failures.md, "Swing wrong_codes".
+
+Hand sums (tt, 1.2 V):
+- Well on the source: the node's p+ junctions in the input's well are the switch's drain
+  (8u x 0.34u = 2.7 um2), the dummy's two diffusions (3.5 um2) and the dummy's channel, on in
+  conversion (0.66 um2): ~7 fF of the ~57 fF node, ~12 % of any move of vin in conversion.
+  A 0.4 V step before the trip: ~50 mV x 0.79 ps/mV ~ 40 ps, 2.2 LSB. Swing deck: 55 mV (13.8 %),
+  the stop edge 45.4 ps early (318.7 -> 273.3 ps); wrong_codes 3.
+- Sampled well: the well switch (PMOS 4u, gate smp_b, body on its own drain, the well w) joins
+  the well to the source in sampling only. In conversion vin reaches the well through the source
+  junctions of the switch (2.7 um2) and of the well switch (1.4 um2), ~4 fF, against C_w = 30 fF
+  MIM + the well to substrate (~10 fF) + the node's junctions (~7 fF) ~ 47 fF: ~9 %; the node gets
+  ~12 % of that, ~1.1 %. Swing deck: the well 37 mV (9.3 %), the node 5.5 mV (1.4 %) for the
+  0.4 V step; the stop edge 5.2 ps early (310.0 -> 304.9 ps, 0.29 LSB at 18 ps); wrong_codes 0.
+- Gain: the node's p+ junctions now see the held well (~40 fF) in series, not the source: ~-1 fF.
+  Bench c_node_ff 57.1 -> 56.0 fF, gain 0.791 -> 0.769 ps/mV at tt (-2.8 %), 0.836 -> 0.817 at
+  ff_cold, 0.895 -> 0.870 at ss_cold. Span at tt by ratio: 17.29 x 0.769 / 0.791 ~ 16.8 (row
+  16.3-17.7); the span bench was not rerun.
+- Well in sampling: after a 1.0 -> 0.6 V step the well starts ~0.35 V above the source and the
+  switch runs with a reverse body bias until the well switch has brought it down. ss_cold,
+  err_in / err_ref: 2u with 60 fF -3.07 / -1.73 mV, 4u with 30 fF -2.12 / -1.77 mV, 6u with 30 fF
+  -2.03 / -1.76 mV. The part the well adds to the difference of the halves is -0.35 mV (4u),
+  0.3 ps; R4's 2 mV a node is missed by 0.12 mV on the input half.
+- The well in conversion: the node's fall (~0.85 V at 1.0 V input) pulls the well down by
+  ~7/47 of it (the well 1.07 -> 1.01 V over a 1.0 V conversion at tt), and smp_b's rise lifts it
+  ~70 mV at conversion start (the switches' gate-to-well capacitance): nref_start 0.599 ->
+  0.610 V, headroom 168 -> 179 mV. A step up of vin in conversion forward-biases the source
+  junction by at most the step (0.4 V), below its turn-on.
+- Clock: the two well switches' gates add ~10 fF to smp_b: clkbuf 48.5 -> 52.0 uW at tt
+  (60.4 -> 64.8 uW at ff_cold), smp_edge_ps 38.7 ps at tt; the start edge ~14 ps later at tt
+  (the node starts 11 mV higher), capture margin on the swing 334.3 -> 330.9 ps. 6u: 7 ps later
+  still, 5.45 ps of the 0.4 V step: not kept.
+- Area: two 4.5 x 4.5 um MIM and two 4u PMOS; stress_v 1.3200 V at ff_cold (the supply; the
+  pairs to the well are listed in the bench).
+
+| figure (fourth pass) | tt | ss_cold | ff_cold | third pass tt / ss_cold / ff_cold |
+|---|---|---|---|---|
+| gain_ps_per_mv | 0.769 | 0.870 | 0.817 | 0.791 / 0.895 / 0.836 |
+| err_ref_mv / err_in_mv | -1.88 / -1.88 | -1.77 / -2.12 | -2.42 / -2.42 | -1.89 / -1.71 / -2.48 (in: -1.82 ss_cold) |
+| nref_start_v / headroom_mv | 0.610 / 179 | 0.609 / 109 | 0.614 / 185 | 0.599 / 0.600 / 0.602; 168 / 100.4 / 172 |
+| det_delay_ps | 236.4 | 295.6 | 233.7 | 236.8 / 295.6 / 234.6 |
+| vbn_kick_mv | 4.07 | 4.36 | 4.64 | 4.0 / 4.3 / 4.6 |
+| stress_v | 1.2035 | 1.0991 | 1.3200 | 1.204 / 1.108 / 1.3200 |
+| vtc_uw / clkbuf_uw | 207.4 / 52.0 | 162.0 / 41.4 | 237.1 / 64.8 | 207.1 / 161.7 / 236.9; clkbuf 48.5 / 38.6 / 60.4 |
+
+Offset (offset bench) was not rerun: the well switch's mismatch acts only on the well in
+sampling.
+
 **Third pass (detector current, smp_b overshoot).** Commands, run in this clone at the third
 pass's commit (schematic): `signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold -j 2`,
 `signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 2`,

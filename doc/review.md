@@ -12,7 +12,7 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R1 | VTC gain counting only the MIM | vtc: gain_ps_per_mv, c_node_ff; ramp: vin_code15_v | met: gain 0.791 ps/mV at tt (vtc, full run); code 15 from 0.987 V at tt (ramp, extracted) |
 | R2 | span below 14 codes at a corner | span bench at every corner (row span_lsb); ramp codes_all | span met: 17.29 / 15.09 / 15.54 / 20.57 LSB at tt / ss_hot / ss_cold / ff_cold, 14.99 and 19.04 at the two crossing corners (span, extracted, full run); codes_all missed at ss, 1.08 V (12-14 codes), lost to timing (R8), not to the span |
 | R3 | LSB not tracking Iref | lsb: iref_exponent (row iref_exponent) | missed: iref_exponent -0.37 to -0.63 over the six corners (lsb, extracted, full run); three recorded attempts (doc/failures.md) |
-| R4 | nodes ending low at ss_cold | vtc: err_ref_mv, err_in_mv at 4 inputs | met: -1.71 / -1.82 mV at ss_cold (vtc, third VTC pass) |
+| R4 | nodes ending low at ss_cold | vtc: err_ref_mv, err_in_mv at 4 inputs | missed by 0.12 mV: -1.77 / -2.12 mV at ss_cold with the sampled well (vtc, fourth VTC pass; the third pass's well on the source met it at -1.71 / -1.82 but coupled a moving input onto the node) |
 | R5 | sink kick on vbn_vtc | vtc: vbn_kick_mv, nref_start_v | missed: kick 4.0 mV at tt against 2 (vtc); nref_start 0.597 V, within 10 mV: met |
 | R6 | weak-PMOS detector edge and trip | vtc: trip_v, headroom_mv, det_delay_ps; offset: det_skew_ps | trip 0.43-0.50 V, headroom >= 100.4 mV (at its budget at ss_cold): met (vtc, third VTC pass); detector delay: see R17 |
 | R7 | line ends loaded unlike the interior | lsb: end_dev_t1_pct, end_dev_t2_pct | missed (5 % budget): end stages 5-13 % off the interior (lsb end_dev, extracted); stage 1's input carries no dC (R24) |
@@ -26,7 +26,7 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.45 ps against 2.5 (stage, tt, 30 samples, full run, with the drawn taps' wire); the plan's 1.5 ps missed |
 | R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed; stress_v 1.320 V at ff_cold (met), 1.331 V at the crossing corner x_ss_hv_wcs (missed, vtc, full run) |
 | R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 235-324 ps over the six corners (vtc, full run; third VTC pass) |
-| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 3 at tt, 0 at ff_cold, 1 at the ss 1.08 V corners, 3 at x_ss_hv_wcs (swing, extracted): missed |
+| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 0 at tt and x_ss_hv_wcs with the sampled-well VTC (was 3 and 3: the input's well coupled its steps onto the node), 1 at ss_hot and ss_cold from undecided arbiters (swing, extracted, scratch runs; ff_cold and x_ss_lv_bcs not rerun): missed |
 | R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | met: 0.805 mW at tt (ramp, extracted; target 0.75 missed), hand sum in doc/sizing.md |
 | R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 27.2 ps at tt (jitter, estimate) |
 | R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run (doc/crossings.md): span 14.99-19.04 at the eight crossings; S(1.32 V)/S(1.08 V) 1.23 (ss) and 1.03 (ff), met; the lowest- and highest-span crossings are project corners |

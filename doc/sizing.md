@@ -410,10 +410,15 @@ Hand sums (tt, 1.2 V):
   MIM + the well to substrate (~10 fF) + the node's junctions (~7 fF) ~ 47 fF: ~9 %; the node gets
   ~12 % of that, ~1.1 %. Swing deck: the well 37 mV (9.3 %), the node 5.5 mV (1.4 %) for the
   0.4 V step; the stop edge 5.2 ps early (310.0 -> 304.9 ps, 0.29 LSB at 18 ps); wrong_codes 0.
+  First against repeat at tt, well on the source / sampled: 1.0 V 45.4 / 5.2 ps, 0.8 V 9.7 / 1.1,
+  0.71 V -17.8 / -1.7, 0.89 V 9.4 / 0.9, 0.6 V (step after the trip) -11.0 / -1.1. The same deck
+  at ss_cold: 53.4 / 6.5, 11.2 / 0.9, -22.0 / -2.1, 10.9 / 0.8, -26.4 / -2.7 ps (LSB ~23 ps there).
 - Gain: the node's p+ junctions now see the held well (~40 fF) in series, not the source: ~-1 fF.
   Bench c_node_ff 57.1 -> 56.0 fF, gain 0.791 -> 0.769 ps/mV at tt (-2.8 %), 0.836 -> 0.817 at
   ff_cold, 0.895 -> 0.870 at ss_cold. Span at tt by ratio: 17.29 x 0.769 / 0.791 ~ 16.8 (row
-  16.3-17.7); the span bench was not rerun.
+  16.3-17.7); span bench at tt (`signoff sim signoff/silvern.toml span --corner tt -j 2`, array
+  extracted): 16.82 LSB (gain 0.7692 ps/mV, LSB 18.296 ps). Not rerun at the other corners: the
+  least, 14.99 at x_ss_lv_bcs, scales to ~14.6 (row 14).
 - Well in sampling: after a 1.0 -> 0.6 V step the well starts ~0.35 V above the source and the
   switch runs with a reverse body bias until the well switch has brought it down. ss_cold,
   err_in / err_ref: 2u with 60 fF -3.07 / -1.73 mV, 4u with 30 fF -2.12 / -1.77 mV, 6u with 30 fF

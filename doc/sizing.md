@@ -418,7 +418,11 @@ Hand sums (tt, 1.2 V):
   ff_cold, 0.895 -> 0.870 at ss_cold. Span at tt by ratio: 17.29 x 0.769 / 0.791 ~ 16.8 (row
   16.3-17.7); span bench at tt (`signoff sim signoff/silvern.toml span --corner tt -j 2`, array
   extracted): 16.82 LSB (gain 0.7692 ps/mV, LSB 18.296 ps). Not rerun at the other corners: the
-  least, 14.99 at x_ss_lv_bcs, scales to ~14.6 (row 14).
+  least, 14.99 at x_ss_lv_bcs, scales to ~14.6 (row 14). Ramp at tt (`signoff sim
+  signoff/silvern.toml ramp --corner tt -j 2`, array extracted): 16 codes, 0 reversals, 0.8086 mW,
+  capture / hold margin 268.6 / 1315.1 ps, vin_code1_v 0.6258 V, vin_code15_v 1.0 V (0.987 V
+  before: code 15 now first at the ramp's last step). A node MIM ~1.6 fF larger (1.9u -> ~2.15u
+  square) would bring the gain back to ~0.79 ps/mV; not tried.
 - Well in sampling: after a 1.0 -> 0.6 V step the well starts ~0.35 V above the source and the
   switch runs with a reverse body bias until the well switch has brought it down. ss_cold,
   err_in / err_ref: 2u with 60 fF -3.07 / -1.73 mV, 4u with 30 fF -2.12 / -1.77 mV, 6u with 30 fF
@@ -434,7 +438,8 @@ Hand sums (tt, 1.2 V):
   (the node starts 11 mV higher), capture margin on the swing 334.3 -> 330.9 ps. 6u: 7 ps later
   still, 5.45 ps of the 0.4 V step: not kept.
 - Area: two 4.5 x 4.5 um MIM and two 4u PMOS; stress_v 1.3200 V at ff_cold (the supply; the
-  pairs to the well are listed in the bench).
+  pairs to the well are listed in the bench), 1.3309 V at x_ss_hv_wcs (1.331 before: the same
+  node, not the well's).
 
 | figure (fourth pass) | tt | ss_cold | ff_cold | third pass tt / ss_cold / ff_cold |
 |---|---|---|---|---|

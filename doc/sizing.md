@@ -438,8 +438,8 @@ Hand sums (tt, 1.2 V):
   (the node starts 11 mV higher), capture margin on the swing 334.3 -> 330.9 ps. 6u: 7 ps later
   still, 5.45 ps of the 0.4 V step: not kept.
 - Area: two 4.5 x 4.5 um MIM and two 4u PMOS; stress_v 1.3200 V at ff_cold (the supply; the
-  pairs to the well are listed in the bench), 1.3309 V at x_ss_hv_wcs (1.331 before: the same
-  node, not the well's).
+  pairs to the well are listed in the bench), 1.3309 V at x_ss_hv_wcs (1.331 before; which pair
+  sets it was not looked at).
 
 | figure (fourth pass) | tt | ss_cold | ff_cold | third pass tt / ss_cold / ff_cold |
 |---|---|---|---|---|

@@ -26,8 +26,8 @@
 * sampling switch: one wide PMOS, gate on smp_b; its well is sampled with the source (no body effect, no
 * boost: R16) and held in conversion, so the source can move then without moving the node.
 * No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
-XMspr nr smp_b vref wr sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV; well on wr
-XMsdr nr smpd nr wr sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMspr nr smp_b vref wr sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.8 mV at ss_cold (input half after a 1.0 V conversion -2.1 mV: its well comes down first); well on wr
+XMsdr nr smpd nr wr sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.610 V at tt (~11 mV of it the well's lift at conversion start)
 XMwsr wr smp_b vref wr sg13_lv_pmos w=4u l=0.13u   $ well switch: the well wr follows vref in sampling (no body effect on the switch) and is held in conversion; a well on vref itself put ~13 % of a move of vref in conversion onto the node through its p+ junctions (swing bench); 4u settles the well after a 1.0 -> 0.6 V step at ss_cold to err_in -2.12 mV (2u with 60 fF: -3.07)
 XCwr wr VSS cap_cmim w=4.5u l=4.5u                 $ ~30 fF holds the well in conversion: a move of vref reaches it through the switches' source junctions (9 % at tt, swing bench), the node ~13 % of that (1.4 %)
 XMshr nr hgr vref VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends
@@ -87,8 +87,8 @@ Cwor start VSS 2f                                    $ wire estimate: output to 
 * sampling switch: one wide PMOS, gate on smp_b; its well is sampled with the source (no body effect, no
 * boost: R16) and held in conversion, so the source can move then without moving the node.
 * No NMOS: an NMOS on smp would inject before smp_b rises, i.e. before the end of sampling (R4).
-XMspi ni smp_b vin wi sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.7 mV; well on wi
-XMsdi ni smpd ni wi sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.597 V at tt
+XMspi ni smp_b vin wi sg13_lv_pmos w=8u l=0.13u  $ Vsg = source voltage (0.6-1.0 V), near threshold at 0.6 V, ss_cold: 8u (5u left -5.4 mV at ss_cold) settles the 0.6 V sample to -1.8 mV at ss_cold (input half after a 1.0 V conversion -2.1 mV: its well comes down first); well on wi
+XMsdi ni smpd ni wi sg13_lv_pmos w=5.1u l=0.13u   $ dummy PMOS, source and drain on the node, in the switch's well: takes back the switch's released charge as it turns off; 0.64x the switch, nref_start 0.610 V at tt (~11 mV of it the well's lift at conversion start)
 XMwsi wi smp_b vin wi sg13_lv_pmos w=4u l=0.13u   $ well switch: the well wi follows vin in sampling (no body effect on the switch) and is held in conversion; a well on vin itself put ~13 % of a move of vin in conversion onto the node through its p+ junctions (swing bench); 4u settles the well after a 1.0 -> 0.6 V step at ss_cold to err_in -2.12 mV (2u with 60 fF: -3.07)
 XCwi wi VSS cap_cmim w=4.5u l=4.5u                 $ ~30 fF holds the well in conversion: a move of vin reaches it through the switches' source junctions (9 % at tt, swing bench), the node ~13 % of that (1.4 %)
 XMshi ni hgi vin VSS sg13_lv_nmos w=2u l=0.13u     $ recharge helper: lifts the node from its rest (~0.18 V) to the trip early in sampling, then off ~1.5 ns before the sample ends

@@ -417,8 +417,8 @@ Hand sums (tt, 1.2 V):
   Bench c_node_ff 57.1 -> 56.0 fF, gain 0.791 -> 0.769 ps/mV at tt (-2.8 %), 0.836 -> 0.817 at
   ff_cold, 0.895 -> 0.870 at ss_cold. Span at tt by ratio: 17.29 x 0.769 / 0.791 ~ 16.8 (row
   16.3-17.7); span bench at tt (`signoff sim signoff/silvern.toml span --corner tt -j 2`, array
-  extracted): 16.82 LSB (gain 0.7692 ps/mV, LSB 18.296 ps). Not rerun at the other corners: the
-  least, 14.99 at x_ss_lv_bcs, scales to ~14.6 (row 14). Ramp at tt (`signoff sim
+  extracted): 16.82 LSB (gain 0.7692 ps/mV, LSB 18.296 ps); at x_ss_lv_bcs, the least before
+  (14.99): 14.48 LSB (gain 0.8351, LSB 23.063 ps; row 14). The other corners were not rerun. Ramp at tt (`signoff sim
   signoff/silvern.toml ramp --corner tt -j 2`, array extracted): 16 codes, 0 reversals, 0.8086 mW,
   capture / hold margin 268.6 / 1315.1 ps, vin_code1_v 0.6258 V, vin_code15_v 1.0 V (0.987 V
   before: code 15 now first at the ramp's last step). A node MIM ~1.6 fF larger (1.9u -> ~2.15u

@@ -153,7 +153,7 @@ each of the 15 arbiters its own offset draw with that sigma.
 
 ## Revision 2: current-defined lines, first attempt (scratch clone, not merged)
 
-Runs of a helper's clone at the revision-2 targets, schematic, `signoff sim signoff/silvern.toml
+Runs of a scratch clone at the revision-2 targets, schematic, `signoff sim signoff/silvern.toml
 lsb|stage` at the corners named. None of this design landed; it is kept here because each
 failure shaped the second attempt.
 
@@ -179,7 +179,7 @@ failure shaped the second attempt.
 
 ## VTC, revision 2 first pass (scratch clone)
 
-Runs of a helper's clone, schematic, `signoff sim signoff/silvern.toml vtc|offset`:
+Runs of a scratch clone, schematic, `signoff sim signoff/silvern.toml vtc|offset`:
 - A cascoded detector was slow (its drain had to charge ~0.3 V first); a common-gate detector
   pushed its drain charge back into the sampled node (~650 ps); a PMOS-pair comparator gave
   ~200 ps: all dropped for a common-source detector with a switched current-source load.
@@ -342,7 +342,7 @@ Runs on the integrated circuit, schematic, `signoff sim signoff/silvern.toml BEN
   met at 9.23 mV by the first cut. On the revision-2 lines and bias (offset bench, 30 samples, tt,
   schematic):
   1. first-pass VTC (PMOS switch, faster detector, 13-unit sink): 9.90 mV at the row's seed,
-     10.26 mV with `--seed 2` (helper's clone, old lines);
+     10.26 mV with `--seed 2` (a scratch clone, old lines);
   2. second-pass VTC (quiet steering rails, 8u switch): 11.30 mV at the seed, 10.17 mV with
      `--seed 2` (old lines); 12.43 mV on the integrated circuit;
   3. the first cut's VTC and clock buffer on the integrated lines and bias: 11.00 mV (scratch
@@ -400,7 +400,7 @@ Each attempt below was checked with `signoff run signoff/silvern_vernier.toml --
 
 ## Revision 2: lines, third attempt (a scratch clone; the saturated-starve candidate not merged, the gate-capacitor dC merged)
 
-Runs of the helper's clone, schematic. "Bench" figures come from `signoff sim signoff/silvern.toml
+Runs of a scratch clone, schematic. "Bench" figures come from `signoff sim signoff/silvern.toml
 BENCH --corner ...`; "scratch" figures from copies of benches/stage.sp (the same deck, nominal
 corner models) with the stage or bias sizes varied, in build/ (not committed).
 
@@ -559,3 +559,45 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   twice its C, and the sink's turn-on after the clk fall already takes 463 ps at ss_cold (the
   slow-corner timing above); the lines, arbiters and kit cells are not in the list and were not
   checked for the same kick.
+
+  one end of the fine bracket for some line skews. Fix: open (the row already misses; listed).
+
+## Swing wrong_codes: the input's sampling well (scratch clone)
+
+Runs: `signoff sim signoff/silvern.toml swing --corner tt -j 2` (the array extracted, the other
+blocks schematic), and a copy of its deck with the VTC's nodes, the start and stop edges, the
+biases and every tap saved (build/diag, not committed); `signoff sim signoff/silvern.toml vtc
+--corner ...` (schematic).
+
+- **The repeat, not the first conversion, read the wrong code.** wrong_codes 3 at tt (codes 15 13,
+  0 0, 7 7, 4 5, 11 10, 7 7). The bench applies level n 0.5 ns into conversion n-1, so every repeat
+  converts while the input steps to the next level. The VTC's start-stop skew of the first
+  conversion against the repeat: 1.0 V 318.7 / 273.3 ps (step to 0.6 V during the repeat),
+  0.8 V 156.1 / 146.4 (to 0.71), 0.71 V 86.1 / 103.9 (to 0.89), 0.89 V 225.0 / 215.6 (to 0.8),
+  0.8 V 155.31 / 155.32 (no step). The sampled node is the same at the sample instant (0.7083 V
+  both for 0.71 V) and the same until the step; 60 ps later it is 55 mV lower for the 0.4 V step
+  down (13.8 %) and 22 mV higher for the 0.18 V step up (12 %). Cause: the switch and its dummy
+  had their well on the source (vin), so the node's p+ junctions (switch drain, both dummy
+  diffusions, the dummy's channel, ~7 fF of ~57 fF) coupled any move of vin in conversion onto
+  the node. The lines, arbiters and biases were ruled out by the same run: the skew already
+  differs at the VTC's outputs, and the 0.8 V repeat after no step converts to 0.01 ps alike.
+  A step that comes after the node's trip (0.6 -> 0.8 V) still lifted the node above the trip
+  while the detector fired: 11 ps later stop, code unchanged.
+- **Well on VDD (switch and dummy).** Swing at tt: wrong_codes 0 (15 15 0 0 7 7 4 4 11 11 7 7).
+  vtc at ss_cold: the 0.6 V sample stops at 0.52 V (err -79 mV, headroom 27 mV): the body effect
+  (0.48 V source-to-well at 1.08 V) leaves the PMOS off at 0.6 V, and the helper only reaches the
+  trip. Not kept.
+- **Sampled well, well switch 2u, well capacitor 60 fF.** The well wi follows vin through its
+  own PMOS on smp_b and is held in conversion. Swing at tt: 0. vtc at ss_cold: err_in -3.07 mV
+  (err_ref -1.73): after a 1.0 -> 0.6 V step the well starts ~0.93 V and is still 17 mV above
+  vin at the sample instant, so the switch runs with a reverse body bias. Not kept.
+- **Sampled well, well switch 6u, 30 fF.** vtc: err_in -2.03 mV at ss_cold, gain 0.767 ps/mV at
+  tt; swing at tt 0, first against repeat 309.0 / 303.6 ps at 1.0 V (the wider switch's source
+  junction couples vin more), and the start edge ~7 ps later than with 4u (smp_b carries 2 x 2u
+  more gate). Not kept.
+- **Kept: well switch 4u, 30 fF** (figures in doc/sizing.md, VTC, fourth pass). Swing: wrong_codes
+  0 at tt, ff_cold and x_ss_hv_wcs (3, 0 and 3 before); 1 at ss_hot and ss_cold, where the 1.0 V pair reads
+  10 / 13 and 10 / 12 with 24 / 79 arbiter-conversions undecided before the capture edge (the
+  lines' timing, row capture_margin); the VTC's own first-against-repeat skew at ss_cold is
+  6.5 ps for the 0.4 V step (53.4 ps before). Left: ~1.4 % of a move in conversion still reaches
+  the node through the well (0.29 LSB for a 0.4 V step at tt); err_in -2.12 mV at ss_cold.

@@ -19,7 +19,10 @@ Iref 10 uA from the bench (drawn from VDD, so it counts in the supply power); ea
 loaded with 5 fF. A segment holds the clock high (sampling) for HOLD_NS while the operating
 point settles, then converts SETTLE conversions at the level that comes before its first
 level in the whole sequence (so each conversion has the predecessor that a serial run gives
-it), then its own levels, then FLUSH conversions at its last level for the encoder's latency.
+it; where arbiters stay undecided, at ss and 1.08 V, a latch keeps its state from conversions
+further back and a split changes the codes: the swing in 2 segments read 7 7 9 9 9 9 at
+ss_cold where the serial run reads 12 12 12 12 12 12), then its own levels, then FLUSH
+conversions at its last level for the encoder's latency.
 
 Figures (model/conversions.py does the measuring):
   ramp: 32 steps from 0.6 to 1.0 V in 2 segments of 16. codes, reversals, vin_code1_v,
@@ -158,6 +161,11 @@ ccode3 code3 0 5f
 + {' '.join(f'v(xdut.qb{k})' for k in range(1, N_ARB + 1))}
 + {' '.join(f'v({a}.on) v({a}.op)' for a in sense)}
 + {' '.join(f'v(xdut.xtdc.f{k})' for k in range(1, N_ARB + 1))}
+* 5 ps is also the largest step (ngspice takes the least of tstep and tstop/50), and nearly every
+* step sits at it: it sets the cost. Scratch runs at tt (extracted array, doc/sizing.md, CI time):
+* 10 ps and 20 ps (with KLU) were 1.7x and 2.3x faster but moved capture_margin by 38 and 51 ps
+* (slow latch-to-q flips follow sub-ps shifts of the decisions), and 10 ps stopped at ss_cold
+* (a step too small to go on); 2.5 ps moved the decisions by 0.3 ps (median), 10 ps by ~2 ps.
 .tran 5p {tstop:.3f}n
 .control
 set wr_singlescale

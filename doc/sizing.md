@@ -821,3 +821,91 @@ The hand sum misses the lines' crowbar current (both switches conducting through
 ramps: ~80 uW over the hand figure in the stage bench) and the arbiters' input crowbar on the
 slow taps. The encoder draws nothing in ngspice (d_cosim); its power comes from the flow's
 report, not built yet.
+
+## CI time of the slice benches (review item R22)
+
+What a conversion costs, measured on the slice benches with the array extracted (Magic "c") and
+the other blocks schematic. Each figure comes from `signoff sim signoff/silvern.toml BENCH
+--corner C -j 2` in a scratch clone (the change named in the row made in benches/slice.py for
+that run only), with other helpers' jobs on the machine (load 4-6 of 8 cores); sec/conv is
+the bench's sec_per_conversion (ngspice's user CPU over the run's conversions, hold included).
+The same decks cost twice as much in CI (29.6 s at tt for the ramp), where all 8 cores are busy:
+ngspice's "analysis time" is user CPU, so a core slows down by half under full load.
+
+Ramp at tt (32 steps, 2 segments of 16 + 2 settle + 3 flush):
+
+| change | sec/conv | wall | codes | vin_code1_v / 15 | capture / hold margin (ps) | decide_last (ps) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| none (tstep 5 ps, SPARSE) | 14.8 | 5 min 35 s | 16 | 0.6258 / 0.9871 | 204.6 / 1304.9 | 3795.4 | 0.8049 |
+| `.options klu` | 14.8 | 5 min 37 s | 16 | 0.6258 / 0.9871 | 202.8 / 1304.8 | 3797.2 | 0.8049 |
+| KLU, largest step 10 ps | 8.67 | 3 min 17 s | 16 | 0.6258 / 0.9871 | 166.6 / 1305.8 | 3833.4 | 0.8051 |
+| KLU, largest step 20 ps | 6.46 | 2 min 28 s | 16 | 0.6258 / 0.9871 | 153.2 / 1299.6 | 3846.8 | 0.8055 |
+| largest step 20 ps, reltol 1e-4 | 16.9 | 6 min 22 s | 16 | 0.6258 / 0.9871 | 157.3 / 1305.7 | 3842.7 | 0.8049 |
+| SETTLE 1 (in place of 2) | 15.0 | 5 min 20 s | 16 | 0.6258 / 0.9871 | 329.4 / 1305.6 | 3670.6 | 0.8041 |
+
+The first row equals CI's tt ramp figure for figure. At ss_cold the ramp with KLU and a 10 ps
+step stopped in its second segment: "timestep too small" at 74.03 ns on xdut.vbn_vtc.
+
+Swing at tt (12 conversions, 1 segment + 2 settle + 3 flush):
+
+| change | sec/conv | wall | wrong_codes | capture / hold margin (ps) | decide_last (ps) | power (mW) |
+|---|---|---|---|---|---|---|
+| none | 13.9 | 4 min 16 s | 3 | 334.3 / 1297.0 | 3665.7 | 0.8288 |
+| KLU, largest step 10 ps | 8.47 | - | 3 | 322.1 / 1298.2 | 3677.9 | 0.829 |
+| 2 segments of 6 | 12.9 | 2 min 42 s | 3 (codes equal) | 334.3 / 1297.0 | 3665.7 | 0.8272 |
+
+The swing in 2 segments at ss_cold (`... swing --corner ss_cold -j 2`, 17.4 s/conv, 3 min 34 s):
+wrong_codes 1, as the serial run in CI, but the codes of the second half read 7 7 9 9 9 9
+where the serial run reads 12 12 12 12 12 12, undecided 77 against 82 and power 0.6166 against
+0.6174 mW: where arbiters stay undecided, a latch keeps its state from conversions further back
+than the settle conversions reach.
+
+**Where the time goes.** One segment's log (`rusage all`, ramp seg0 at tt): 17364 time points in
+84 ns, so nearly every step sits at 5 ps. `.tran 5p` is also the largest step (ngspice takes the
+least of tstep and tstop/50); the points do not come from the coupling capacitors or from
+rejected steps (29). Of 320 s, the device load takes 263 s, factor 32 s and solve 8 s; 3
+iterations a point.
+
+**Why the extracted array costs more.** The same deck cut to 28 ns (hold and 6 conversions),
+one ngspice each, `ngspice -b` by hand in the scratch folder:
+
+| array | equations | non-zeros | points | iterations | load (s) | factor (s) | analysis (s) |
+|---|---|---|---|---|---|---|---|
+| schematic | 2750 | 14164 | 5765 | 17127 | 51.6 | 3.7 | 61.5 |
+| extracted | 3770 | 23644 | 5765 | 16695 | 88.5 | 11.6 | 112.7 |
+| extracted, KLU | 3770 | 23644 | 5774 | 17956 | 88.4 | 4.6 | 101.4 |
+| extracted, tail fingers merged (probe) | 2750 | - | 5765 | 16818 | 54.1 | 5.6 | 66.2 |
+| extracted, no encoder or bridges (probe) | 3766 | - | 5738 | 16610 | 84.7 | - | 105.0 |
+
+The array has 572 devices on the schematic (34 stages x 6, 16 arbiters x 22, 16 gate
+capacitors) and 912 extracted: each stage's two tail sources (w=6u ng=6) come out of Magic as
+6 devices of w=1u each, 340 more PSP instances with 3 internal nodes each (the 1020 more
+equations). The time points and iterations are the same; the load grows with the devices
+(1.7x) and the factor with the fill (3.1x). The 2531 capacitors between two nets other than VSS (818
+of all 2882 are under 10 aF) cost little: with the fingers merged back into one device each (a scratch copy of the
+extracted netlist, not used by any bench) the deck takes 66.2 s against the schematic's 61.5.
+The whole ramp at tt on that copy (slice.py run by hand with signoff's variables): 9.0 s a
+conversion against 14.8, codes, vin_code1_v/vin_code15_v and power_mw equal (0.8049 mW), hold
+margin 1306.3 ps (+1.4), capture margin 321.3 ps (+116.7; see below). The encoder's
+co-simulation costs ~7 %. KLU cuts the factor but needs 7 % more iterations: no gain over a
+whole segment.
+
+**Why the capture margin moves.** capture_margin_ps takes the largest latch-to-q delay over
+every decision of a run, the settle conversions included. At tt it is set by conversion 0, the
+first settle conversion after the hold and the reset, where q leaves its start-up state:
+465.8 ps (seg1, arbiter 8), against 285.2 ps at most over the measured conversions. Over the
+measured conversions, the slowest flips are near-balanced latches (the arbiter at the code
+boundary), whose delay changes with anything that moves the decision by a fraction of a ps:
+285.2 ps at a 5 ps step, 311.3 at 2.5 ps, 241.8 at 10 ps. The decisions themselves are
+converged at 5 ps: 2.5 ps moved them by 0.3 ps (median; 0.8 at the 90th percentile), 10 ps by
+2.0-2.3 ps (3.5). So any change that perturbs the solution (the step, the settle count, merged
+fingers) moves capture_margin by tens of ps; only KLU at 5 ps (1.8 ps) kept it within a few.
+
+**Estimated CI.** Nothing that the benches simulate changed (benches/slice.py gains a comment on
+its step), so CI stays at the last run's ~242 CPU-minutes and ~35.5 min. From CI's own logs
+(commit 9bbac15) the slice benches take 177 of them (ramp 147, swing 30): the ramps start
+first, 12 runs of 11-14 min beside the 2 lsb runs, and the six swings start last (at 22:50-22:53,
+in a run begun at 22:30) and set the end of the silvern configuration (22:58:46). The one
+saving found that keeps codes, inputs, power and hold (at tt) is the fingers merged in the extraction
+(1.6x on the slice, ~70 CPU-minutes less, ~27 min estimated, not run); it needs signoff's
+extraction or the project's own (`extracted = "path"`) and moves the capture margin as above.

@@ -424,13 +424,14 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
 
 - **KLU.** `.options klu` in the slice decks: 14.8 s a conversion, as SPARSE; figures within
   1.8 ps. Cause: the factor time falls 2.5x (11.6 to 4.6 s on a 28 ns deck), but the device
-  load is 82 % of a segment's time and KLU's solution needs ~7 % more iterations. Fix: none; not worth the risk.
+  load is 82 % of a segment's time and KLU's solution needs ~7 % more iterations. Fix: none
+  (SPARSE kept).
 - **A larger step.** `.tran 5p` is also the largest step, and every step sits at it. 10 ps and
-  20 ps (with KLU) ran 1.7x and 2.3x faster with codes, inputs, power and hold equal, but moved
-  capture_margin by -38 and -51 ps, and 10 ps stopped at ss_cold ("timestep too small" at
-  74.03 ns). 20 ps with reltol 1e-4 was slower (16.9 s) and still moved it by -47 ps. Cause:
-  the latch-to-q delays of near-balanced latches follow sub-ps changes of the decisions (which
-  2.5 ps moved by 0.3 ps, 10 ps by ~2 ps). Fix: keep 5 ps.
+  20 ps (with KLU) ran 1.7x and 2.3x faster with codes, inputs and power equal and hold within
+  5.3 ps, but moved capture_margin by -38 and -51 ps, and 10 ps stopped at ss_cold ("timestep
+  too small" at 74.03 ns). 20 ps with reltol 1e-4 was slower (16.9 s) and still moved it by -47
+  ps. Cause: the latch-to-q delays of near-balanced latches follow sub-ps changes of the
+  decisions (which 2.5 ps moved by 0.3 ps, 10 ps by ~2 ps). Fix: keep 5 ps.
 - **One settle conversion.** SETTLE 1: capture_margin 329.4 ps against 204.6. Cause: the
   margin takes the largest latch-to-q delay over every decision, and at tt it comes from the
   first settle conversion, where q leaves its start-up state (465.8 ps against 285.2 ps at most

@@ -830,7 +830,7 @@ the other blocks schematic. Each figure comes from `signoff sim signoff/silvern.
 that run only), with other helpers' jobs on the machine (load 4-6 of 8 cores); sec/conv is
 the bench's sec_per_conversion (ngspice's user CPU over the run's conversions, hold included).
 The same decks cost twice as much in CI (29.6 s at tt for the ramp), where all 8 cores are busy:
-ngspice's "analysis time" is user CPU, so a core slows down by half under full load.
+ngspice's "analysis time" is user CPU, so the cores run at about half speed under full load.
 
 Ramp at tt (32 steps, 2 segments of 16 + 2 settle + 3 flush):
 
@@ -843,8 +843,11 @@ Ramp at tt (32 steps, 2 segments of 16 + 2 settle + 3 flush):
 | largest step 20 ps, reltol 1e-4 | 16.9 | 6 min 22 s | 16 | 0.6258 / 0.9871 | 157.3 / 1305.7 | 3842.7 | 0.8049 |
 | SETTLE 1 (in place of 2) | 15.0 | 5 min 20 s | 16 | 0.6258 / 0.9871 | 329.4 / 1305.6 | 3670.6 | 0.8041 |
 
-The first row equals CI's tt ramp figure for figure. At ss_cold the ramp with KLU and a 10 ps
-step stopped in its second segment: "timestep too small" at 74.03 ns on xdut.vbn_vtc.
+The first row equals CI's tt ramp figure for figure. At ss_cold (`... ramp --corner ss_cold -j 2`)
+the ramp as committed gave 18.5 s/conv and 6 min 53 s (CI: 37.2 s and 14 min), and figures equal
+to CI's: codes 12 (0 0 1 1 ... 10 10 10 10 10 11 11), vin_code1_v 0.6258, vin_code15_v failed,
+undecided 189, decide_first/last 1767.9 / 4681.2 ps, power 0.615 mW. With KLU and a 10 ps step
+it stopped in its second segment: "timestep too small" at 74.03 ns on xdut.vbn_vtc.
 
 Swing at tt (12 conversions, 1 segment + 2 settle + 3 flush):
 
@@ -877,35 +880,43 @@ one ngspice each, `ngspice -b` by hand in the scratch folder:
 | extracted, tail fingers merged (probe) | 2750 | - | 5765 | 16818 | 54.1 | 5.6 | 66.2 |
 | extracted, no encoder or bridges (probe) | 3766 | - | 5738 | 16610 | 84.7 | - | 105.0 |
 
-The array has 572 devices on the schematic (34 stages x 6, 16 arbiters x 22, 16 gate
-capacitors) and 912 extracted: each stage's two tail sources (w=6u ng=6) come out of Magic as
-6 devices of w=1u each, 340 more PSP instances with 3 internal nodes each (the 1020 more
-equations). The time points and iterations are the same; the load grows with the devices
-(1.7x) and the factor with the fill (3.1x). The 2531 capacitors between two nets other than VSS (818
-of all 2882 are under 10 aF) cost little: with the fingers merged back into one device each (a scratch copy of the
-extracted netlist, not used by any bench) the deck takes 66.2 s against the schematic's 61.5.
-The whole ramp at tt on that copy (slice.py run by hand with signoff's variables): 9.0 s a
-conversion against 14.8, codes, vin_code1_v/vin_code15_v and power_mw equal (0.8049 mW), hold
-margin 1306.3 ps (+1.4), capture margin 321.3 ps (+116.7; see below). The encoder's
-co-simulation costs ~7 %. KLU cuts the factor but needs 7 % more iterations: no gain over a
-whole segment.
+The array has 572 devices on the schematic (34 stages x 6, 16 arbiters x 22, 16 gate capacitors)
+and 912 extracted: each stage's two tail sources (w=6u ng=6) come out of Magic as 6 devices of
+w=1u each, 340 more PSP instances with 3 internal nodes each (the 1020 more equations). The time
+points and iterations are the same; the load grows with the devices (1.7x) and the factor with
+the fill (3.1x). The 2531 capacitors between two nets other than VSS (818 of all 2882 are under
+10 aF) cost little: with each stage's fingers merged back into one device (w=6u ng=6, their
+junction areas and perimeters summed; a scratch copy of the extracted netlist, not used by any
+bench) the deck takes 66.2 s against the schematic's 61.5. The whole ramp at tt on that copy
+(slice.py run by hand with signoff's variables): 9.0 s a conversion against 14.8 (3 min 24 s),
+codes, vin_code1_v/vin_code15_v and power_mw equal (0.8049 mW), hold margin 1306.3 ps (+1.4),
+capture margin 321.3 ps (+116.7; see below). At ss_cold on the same copy: 12.9 s a conversion
+against 18.5 (4 min 46 s against 6 min 53 s); codes 12, vin_code1_v 0.6258 and undecided 189
+equal, power 0.6152 mW against 0.6150, decide_first 1765.1 ps (-2.8), but the step at 0.974 V
+read 11 where the extracted netlist as it is gives 10, and decide_last 5118.5 ps (+437), among
+the undecided arbiters. The encoder's co-simulation costs ~7 %. KLU cuts the factor but needs 7
+% more iterations: no gain over a whole segment.
 
 **Why the capture margin moves.** capture_margin_ps takes the largest latch-to-q delay over
 every decision of a run, the settle conversions included. At tt it is set by conversion 0, the
 first settle conversion after the hold and the reset, where q leaves its start-up state:
-465.8 ps (seg1, arbiter 8), against 285.2 ps at most over the measured conversions. Over the
+465.8 ps (seg1, arbiter 8), against 285.2 ps at most over the measured conversions of both
+segments. Over the
 measured conversions, the slowest flips are near-balanced latches (the arbiter at the code
 boundary), whose delay changes with anything that moves the decision by a fraction of a ps:
-285.2 ps at a 5 ps step, 311.3 at 2.5 ps, 241.8 at 10 ps. The decisions themselves are
-converged at 5 ps: 2.5 ps moved them by 0.3 ps (median; 0.8 at the 90th percentile), 10 ps by
-2.0-2.3 ps (3.5). So any change that perturbs the solution (the step, the settle count, merged
+285.2 ps at a 5 ps step, 311.3 at 2.5 ps, 241.8 at 10 ps (seg1; the 2.5 ps run is seg1's deck
+with `.tran 2.5p`, `ngspice -b` by hand, 608.5 s). The decisions themselves are converged at
+5 ps: 2.5 ps moved them by 0.3 ps (median; 0.8 at the 90th percentile), 10 ps by 2.0-2.3 ps
+(3.5). So any change that perturbs the solution (the step, the settle count, merged
 fingers) moves capture_margin by tens of ps; only KLU at 5 ps (1.8 ps) kept it within a few.
 
 **Estimated CI.** Nothing that the benches simulate changed (benches/slice.py gains a comment on
 its step), so CI stays at the last run's ~242 CPU-minutes and ~35.5 min. From CI's own logs
-(commit 9bbac15) the slice benches take 177 of them (ramp 147, swing 30): the ramps start
-first, 12 runs of 11-14 min beside the 2 lsb runs, and the six swings start last (at 22:50-22:53,
-in a run begun at 22:30) and set the end of the silvern configuration (22:58:46). The one
-saving found that keeps codes, inputs, power and hold (at tt) is the fingers merged in the extraction
-(1.6x on the slice, ~70 CPU-minutes less, ~27 min estimated, not run); it needs signoff's
-extraction or the project's own (`extracted = "path"`) and moves the capture margin as above.
+(commit 9bbac15) the slice benches take 177 of them (ramp 147, swing 30): the ramps start first,
+12 runs of 11-14 min beside the 2 lsb runs, and the six swings start last (at 22:50-22:53, in a
+run begun at 22:30) and end its simulations (22:58:46; the planted faults follow, ~1 min). The
+one saving found that keeps codes, inputs, power and hold (at tt) is the fingers merged in the
+extraction: 1.4-1.6x on the slice (ss_cold, tt), ~60-70 CPU-minutes less, so ~175 CPU-minutes,
+~22 min on 8 cores plus the ~5 min that CI spends outside them, ~27 min (an estimate; not run).
+It needs signoff's extraction or the project's own (`extracted = "path"`) and moves the capture
+margin, and one slow-corner code, as above.

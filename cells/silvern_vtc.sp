@@ -16,8 +16,8 @@
 * sit in series with the held well) -> 0.769 ps/mV (third pass, well on the source: 0.791); trip
 * 0.431 V, headroom 179 mV; nref_start 0.610 V; err -1.88 mV (ss_cold -1.77 / -2.12 mV reference /
 * input); detector ~112 uA, delay 236 ps from trip to start at tt (above its 150 ps budget); vbn kick
-* 4.1 mV; 207.4 uW; stress_v 1.3200 V at ff_cold (the supply itself); offset sigma 10.46 mV (30
-* samples, seed 1, third pass: not rerun). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
+* 4.1 mV; 207.4 uW; stress_v 1.3200 V at ff_cold (the supply itself); offset sigma 10.16 mV (30
+* samples, seed 1). Sizes and the unmet budgets: doc/sizing.md, section "VTC".
 * Input moving in conversion (swing bench, tt, array extracted): a 0.4 V step 0.5 ns into the
 * conversion moves the stop edge 5.2 ps (the well on the source: 45 ps).
 * The input half repeats the reference half line for line; only the source and output differ.

@@ -26,7 +26,7 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.45 ps against 2.5 (stage, tt, 30 samples, full run, with the drawn taps' wire); the plan's 1.5 ps missed |
 | R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed; stress_v 1.320 V at ff_cold (met), 1.331 V at the crossing corner x_ss_hv_wcs (missed, vtc, full run) |
 | R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 235-324 ps over the six corners (vtc, full run; third VTC pass) |
-| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 0 at tt, ff_cold and x_ss_hv_wcs with the sampled-well VTC (was 3, 0 and 3: the input's well coupled its steps onto the node), 1 at ss_hot and ss_cold from undecided arbiters (swing, extracted, scratch runs; x_ss_lv_bcs not rerun): missed |
+| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 0 at tt, ff_cold and x_ss_hv_wcs with the sampled-well VTC (was 3, 0 and 3: the input's well coupled its steps onto the node), 1 at ss_hot, ss_cold and x_ss_lv_bcs from undecided arbiters (swing, extracted, scratch runs): missed |
 | R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | met: 0.805 mW at tt (ramp, extracted; target 0.75 missed), hand sum in doc/sizing.md |
 | R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 27.2 ps at tt (jitter, estimate) |
 | R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run (doc/crossings.md): span 14.99-19.04 at the eight crossings; S(1.32 V)/S(1.08 V) 1.23 (ss) and 1.03 (ff), met; the lowest- and highest-span crossings are project corners |

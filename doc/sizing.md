@@ -451,8 +451,9 @@ Hand sums (tt, 1.2 V):
 | stress_v | 1.2035 | 1.0991 | 1.3200 | 1.204 / 1.108 / 1.3200 |
 | vtc_uw / clkbuf_uw | 207.4 / 52.0 | 162.0 / 41.4 | 237.1 / 64.8 | 207.1 / 161.7 / 236.9; clkbuf 48.5 / 38.6 / 60.4 |
 
-Offset (offset bench) was not rerun: the well switch's mismatch acts only on the well in
-sampling.
+Offset (`signoff sim signoff/silvern.toml offset --corner tt --samples 30 -j 1`, schematic):
+10.16 mV (third pass 10.46; row 10 mV, missed). The added devices reshuffle the draws; the well
+switch's mismatch acts only on the well in sampling.
 
 **Third pass (detector current, smp_b overshoot).** Commands, run in this clone at the third
 pass's commit (schematic): `signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold -j 2`,

@@ -450,10 +450,10 @@ biases and every tap saved (build/diag, not committed); `signoff sim signoff/sil
   tt; swing at tt 0, first against repeat 309.0 / 303.6 ps at 1.0 V (the wider switch's source
   junction couples vin more), and the start edge ~7 ps later than with 4u (smp_b carries 2 x 2u
   more gate). Not kept.
-- **Kept: well switch 4u, 30 fF** (figures in doc/sizing.md, VTC, fourth pass). Swing: wrong_codes
-  0 at tt, ff_cold and x_ss_hv_wcs (3, 0 and 3 before); 1 at ss_hot, ss_cold and x_ss_lv_bcs, where
+- **Kept: well switch 4u, 30 fF** (figures in doc/sizing.md, VTC, fourth pass). Swing: wrong_codes 0
+  at tt, ff_cold and x_ss_hv_wcs (3, 0 and 3 before); 1 at ss_hot, ss_cold and x_ss_lv_bcs, where
   the 1.0 V pair reads 10 / 13 and 10 / 12 at ss_hot and ss_cold with 24 / 79 arbiter-conversions
-  undecided before the capture edge (the
-  lines' timing, row capture_margin); the VTC's own first-against-repeat skew at ss_cold is
-  6.5 ps for the 0.4 V step (53.4 ps before). Left: ~1.4 % of a move in conversion still reaches
-  the node through the well (0.29 LSB for a 0.4 V step at tt); err_in -2.12 mV at ss_cold.
+  undecided before the capture edge (the lines' timing, row capture_margin); the VTC's own
+  first-against-repeat skew at ss_cold is 6.5 ps for the 0.4 V step (53.4 ps before). Left: ~1.4 %
+  of a move in conversion still reaches the node through the well (0.29 LSB for a 0.4 V step at tt);
+  err_in -2.12 mV at ss_cold.

@@ -17,7 +17,7 @@
 * source: 0.791); trip 0.431 V, headroom 179 mV; nref_start 0.610 V; err -1.88 mV (ss_cold -1.77 /
 * -2.12 mV reference / input); detector ~112 uA, delay 236 ps from trip to start at tt (above its
 * 150 ps budget); vbn kick 4.1-4.2 mV; ~206 uW; offset sigma 9.82 mV (30 samples, seed 1, with the
-* well on the source). The two together: doc/sizing.md, "VTC", from the full sign-off run.
+* well on the source; 10.16 mV with the sampled well alone). The two together: doc/sizing.md, "VTC", from the full sign-off run.
 * Input moving in conversion (swing bench, tt, array extracted): a 0.4 V step 0.5 ns into the
 * conversion moves the stop edge 5.2 ps (the well on the source: 45 ps).
 * The input half repeats the reference half line for line; only the source and output differ.
@@ -37,7 +37,7 @@ XMh1nr hgr smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
 XMh2nr hgr o1r VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
 XChgr hgr VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
 * node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
-XCnr nr VSS cap_cmim w=1.9u l=1.9u                 $ MIM part of the node (~5.7 fF): trimmed with the wider switch so the gain stays 0.78 ps/mV at 13 units
+XCnr nr VSS cap_cmim w=2.15u l=2.15u               $ MIM part of the node (~7.3 fF): 1.9u (~5.7 fF) gave 0.769 ps/mV once the held well put the p+ junctions in series (0.791 before); +1.6 fF of ~56 fF brings the gain back
 Cwnr nr VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
 * sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
 XMk1r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13
@@ -98,7 +98,7 @@ XMh1ni hgi smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
 XMh2ni hgi o1i VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
 XChgi hgi VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
 * node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
-XCni ni VSS cap_cmim w=1.9u l=1.9u                 $ MIM part of the node (~5.7 fF): trimmed with the wider switch so the gain stays 0.78 ps/mV at 13 units
+XCni ni VSS cap_cmim w=2.15u l=2.15u               $ MIM part of the node (~7.3 fF): 1.9u (~5.7 fF) gave 0.769 ps/mV once the held well put the p+ junctions in series (0.791 before); +1.6 fF of ~56 fF brings the gain back
 Cwni ni VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
 * sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
 XMk1i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13

@@ -628,3 +628,11 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   two settle conversions do not rebuild the serial history. It also costs 22 conversions
   against 17. Fix: keep 1 segment. The ramp stays at 2: 4 segments would cost 56 conversions
   against 44 while CI is CPU-bound, and its runs are not the last to end.
+
+- **Kept: well switch 4u, 30 fF** (figures in doc/sizing.md, VTC, fourth pass). Swing: wrong_codes 0
+  at tt, ff_cold and x_ss_hv_wcs (3, 0 and 3 before); 1 at ss_hot, ss_cold and x_ss_lv_bcs, where
+  the 1.0 V pair reads 10 / 13 and 10 / 12 at ss_hot and ss_cold with 24 / 79 arbiter-conversions
+  undecided before the capture edge (the lines' timing, row capture_margin); the VTC's own
+  first-against-repeat skew at ss_cold is 6.5 ps for the 0.4 V step (53.4 ps before). Left: ~1.4 %
+  of a move in conversion still reaches the node through the well (0.29 LSB for a 0.4 V step at tt);
+  err_in -2.12 mV at ss_cold.

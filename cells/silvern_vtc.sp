@@ -37,7 +37,7 @@ XMh1nr hgr smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
 XMh2nr hgr o1r VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
 XChgr hgr VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
 * node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
-XCnr nr VSS cap_cmim w=2.15u l=2.15u               $ MIM part of the node (~7.3 fF): 1.9u (~5.7 fF) gave 0.769 ps/mV once the held well put the p+ junctions in series (0.791 before); +1.6 fF of ~56 fF brings the gain back
+XCnr nr VSS cap_cmim w=2.05u l=2.05u               $ MIM part of the node (~6.6 fF): 1.9u (~5.7 fF) gave 0.772 ps/mV once the held well put the p+ junctions in series (0.791 before), 2.15u 0.804 (span 17.57 at tt, near its 17.7 top): 2.05u aims at ~0.79
 Cwnr nr VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
 * sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
 XMk1r skr vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13
@@ -98,7 +98,7 @@ XMh1ni hgi smp_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-downs, minimum
 XMh2ni hgi o1i VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ o1 rises as the node passes the trip: helper off, its injection settled by the PMOS
 XChgi hgi VSS cap_cmim w=1.5u l=1.5u                $ ~3.4 fF on hg: keeps the NOR's Miller overshoot (o1 rising) inside the rails (stress_v, R16)
 * node: MIM plus the detector gate, TG and steering junctions, wire (R1, R21)
-XCni ni VSS cap_cmim w=2.15u l=2.15u               $ MIM part of the node (~7.3 fF): 1.9u (~5.7 fF) gave 0.769 ps/mV once the held well put the p+ junctions in series (0.791 before); +1.6 fF of ~56 fF brings the gain back
+XCni ni VSS cap_cmim w=2.05u l=2.05u               $ MIM part of the node (~6.6 fF): 1.9u (~5.7 fF) gave 0.772 ps/mV once the held well put the p+ junctions in series (0.791 before), 2.15u 0.804 (span 17.57 at tt, near its 17.7 top): 2.05u aims at ~0.79
 Cwni ni VSS 2f                                     $ wire estimate: node, TG to detector, ~20 um
 * sink: 13 repeated units of the bias's sink unit (w=1u l=1u, ~5 uA at vbn_vtc), always on (R5)
 XMk1i ski vbn_vtc VSS VSS sg13_lv_nmos w=1u l=1u  $ sink unit 1 of 13

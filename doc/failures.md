@@ -558,7 +558,13 @@ signoff/pending), the array extracted (Magic "c"), the other blocks schematic.
   against ~17 fF on smpd: ~70 mV). Fix: open. A capacitor on each node halves the kick for
   twice its C, and the sink's turn-on after the clk fall already takes 463 ps at ss_cold (the
   slow-corner timing above); the lines, arbiters and kit cells are not in the list and were not
-  checked for the same kick.
+  checked for the same kick. What would keep such a node inside 1.32 V (hand analysis, not run):
+  a plain CMOS edge always kicks its output past the rail it rests on, by C_gd / C_out x VDD at
+  fast input edges and by about C_gd x (input slope) x R_hold at slow ones, so the node must rest
+  on a rail that sits inside VDD and VSS by more than the kick (~80 mV here), as en, en_b and hg
+  already do from vddq and vssq; vddq rests only ~13 mV below VDD before the logic switches
+  (fourth VTC pass), and smp_b must stay above the 1.0 V input to hold the PMOS switch off at
+  1.08 V, so the clock buffer cannot run from it as it stands.
 
   one end of the fine bracket for some line skews. Fix: open (the row already misses; listed).
 

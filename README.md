@@ -37,7 +37,7 @@ edge and 12-14 codes appear (see the table and `signoff/pending`).
 |---|---|---|
 | silvern_clkbuf | cells/silvern_clkbuf.sp | inverters: smp (sample) and smp_b (convert), smp_b one gate after smp |
 | silvern_bias | cells/silvern_bias.sp | long-channel mirrors from iref; the two lines from one diode pair, each output decoupled by its own rppd and cap_cmim |
-| silvern_vtc | cells/silvern_vtc.sp | two matched halves: PMOS sampling switch with helper and dummy, MIM node, steered cascoded sink, detector; steering logic on quiet rails |
+| silvern_vtc | cells/silvern_vtc.sp | two matched halves: PMOS sampling switch with helper and dummy, its well sampled with the source and held in conversion; MIM node, steered cascoded sink, detector; steering logic on quiet rails |
 | silvern_dstage | cells/silvern_dstage.sp | one stage, both lines: two inverters, measured edges starved at the rail, reset edges plain |
 | silvern_arbiter | cells/silvern_arbiter.sp | sense-amplifier flip-flop: the pair takes the two taps, the tail conducts once both are high; NAND SR latch |
 | silvern_vernier | cells/silvern_vernier.sp, layout/vernier_array.py | the array with dummy end stages and the slow-tap gate capacitors, typed out by cells/gen_vernier.py; drawn (17 columns: slow line row, arbiter row, fast line row mirrored) |

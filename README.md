@@ -24,8 +24,8 @@ edge and 12-14 codes appear (see the table and `signoff/pending`).
 ```
  clk ──► silvern_clkbuf ──► smp / smp_b                  sample: clk high · convert: clk low
                               │
- vin ─50Ω─► [PMOS switch]──node≈57fF──┴ steered sink 13 units ─► detector ─► stop ──► fast line ─┐
- vref ────► [PMOS switch]──node≈57fF─── steered sink 13 units ─► detector ─► start ─► slow line ─┤
+ vin ─50Ω─► [PMOS switch]──node≈58fF──┴ steered sink 13 units ─► detector ─► stop ──► fast line ─┐
+ vref ────► [PMOS switch]──node≈58fF─── steered sink 13 units ─► detector ─► start ─► slow line ─┤
  iref ──► silvern_bias ──► vbn_vtc (sinks) · vbp_det (detectors) · vbn_s vbp_s vbn_f vbp_f (one line current)
                                                                                         ▼
         silvern_vernier: dummy stage 0 ─ 15 × (slow stage + tap dC, fast stage, arbiter) ─ dummy stage 16
@@ -50,42 +50,45 @@ the review items and their status: `doc/review.md`; crossings: `doc/crossings.md
 
 ## Results
 
-From the `signoff run signoff/silvern.toml` of the CI run of this circuit (`.ci/run` on a clean
-clone of commit 83f7441; the full run that set `signoff/pending` gave the same figures), at the
-corner in the column. "Extracted" rows simulate the drawn Vernier array's extracted netlist (Magic,
-capacitance only) with the clock buffer, bias and VTC as schematics; "schematic" rows simulate
-block benches on schematics (the stage, arbiter and jitter benches carry the drawn taps'
-extracted wire as 8.4 / 8.1 fF capacitors). x_ss_lv_bcs (ss, -20 C, 1.08 V, fast passives) and
-x_ss_hv_wcs (ss, -20 C, 1.32 V, slow passives) are the project's crossing corners
-(doc/crossings.md). Bold: a locked row met.
+From the full `signoff run signoff/silvern.toml` of this circuit (the run that set
+`signoff/pending`; the CI run of the landing gave the same figures), at the corner in the column.
+"Extracted" rows simulate the drawn Vernier array's extracted netlist (Magic, capacitance only)
+with the clock buffer, bias and VTC as schematics; "schematic" rows simulate block benches on
+schematics (the stage, arbiter and jitter benches carry the drawn taps' extracted wire as 8.4 /
+8.1 fF capacitors). x_ss_lv_bcs (ss, -20 C, 1.08 V, fast passives) and x_ss_hv_wcs (ss, -20 C,
+1.32 V, slow passives) are the project's crossing corners (doc/crossings.md). Bold: a locked row
+met.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | x_ss_lv_bcs | x_ss_hv_wcs | netlist |
 |---|---|---|---|---|---|---|---|---|
 | codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | **14** | 12 | **16** | 12 | **16** | extracted |
 | reversals (ramp) | 0 | **0** | **0** | **0** | **0** | **0** | **0** | extracted |
-| supply power, mW (ramp) | 1.0 at tt | **0.805** | | | | | | extracted |
-| capture / hold margin, ps (ramp, every decision) | 150 (project) | 205 / 1305 | undecided | undecided | 1115 / 1047 | undecided | 309 / 1223 | extracted |
-| wrong codes (swing) | 0 (project) | 3 | 1 | 1 | 0 | 1 | 3 | extracted |
+| supply power, mW (ramp) | 1.0 at tt | **0.808** | 0.646 | 0.616 | 0.983 | 0.615 | 0.932 | extracted |
+| capture / hold margin, ps (ramp, every decision) | 150 (project) | 174 / 1315 | undecided | undecided | 1106 / 1057 | undecided | 371 / 1231 | extracted |
+| last decision after the clk fall, ps (ramp) | | 3826 | 5656 | 4739 | 2894 | 4867 | 3629 | extracted |
+| wrong codes (swing) | 0 (project) | 0 | 2 | 1 | 0 | 1 | 0 | extracted |
 | TDC LSB, ps (lsb) | 12 to 30 | **18.30** | **23.34** | **23.04** | **16.26** | **23.06** | **17.82** | extracted |
 | t1 / t2 means, ps (lsb) | | 153.5 / 135.2 | 210.0 / 186.6 | 213.0 / 190.0 | 122.3 / 106.1 | 213.1 / 190.0 | 156.7 / 138.9 | extracted |
 | iref exponent (lsb) | -1.1 to -0.9 (project) | -0.53 | -0.37 | -0.45 | -0.63 | -0.45 | -0.57 | extracted |
-| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 17.29 | 15.09 | 15.54 | 20.57 | 14.99 | 19.04 | extracted |
+| VTC gain, ps/mV (span) | | 0.791 | 0.899 | 0.908 | 0.837 | 0.867 | 0.853 | schematic |
+| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 17.28 | 15.41 | 15.76 | 20.60 | 15.04 | 19.14 | extracted |
 | DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.104** | | | | | | extracted |
-| detector delay, ps (vtc) | 150 (project) | 237 | 324 | 296 | 235 | 300 | 253 | schematic |
-| stress, V (vtc) | 1.32 (project) | 1.204 | 1.088 | 1.108 | 1.320 | 1.119 | 1.331 | schematic |
+| clk fall to start edge, ps (vtc) | | 736 | 1010 | 962 | 650 | 942 | 694 | schematic |
+| detector delay, ps (vtc) | 150 (project) | 236 | 326 | 296 | 234 | 300 | 254 | schematic |
+| stress, V (vtc) | 1.32 (project) | 1.268 | 1.146 | 1.175 | 1.388 | 1.176 | 1.398 | schematic |
 
-"Undecided": some arbiters had not decided when the capture edge came (53 / 189 / 193
+"Undecided": some arbiters had not decided when the capture edge came (54 / 194 / 195
 arbiter-conversions at ss_hot / ss_cold / x_ss_lv_bcs), so neither margin has a value; over the
-decided conversions at ss_hot the capture margin is -933 ps. Power by block at tt (ramp, each
-block on its own meter): clock buffer 48.7 uW, bias 28.6, VTC 213.7, Vernier array 501.2 (lines
-and arbiters), q buffers 0.7, Iref 12 uW.
+decided conversions at ss_hot the capture margin is -1656 ps. The stress figure reads every
+terminal pair of the VTC's switch, steering and cascode devices and the gates on smp, smp_b and
+smpd against both rails; at 1.32 V it is the logic edges' overshoot past the rails. Power by
+block at tt (ramp, each block on its own meter): clock buffer 52.3 uW, bias 28.6, VTC 212.7,
+Vernier array 501.3 (lines and arbiters), q buffers 0.7, Iref 12 uW.
 
 Mismatch rows (30 fixed-seed samples, tt, schematic): stage t1 - t2 sigma **2.45 ps** (limit
-2.5, met); VTC offset sigma 10.48 mV (limit 10, missed); arbiter offset sigma: not measured in
-this run (one sample's bisection lost its bracket), 3.06 ps over 30 samples before the drawn
-taps' wire entered the bench (project row 1.0, missed). Jitter (stretch, an estimate from
-.noise): 27.2 ps, unmet. What is not met or not built is in `signoff/pending` with its figure
-and reason.
+2.5, met); VTC offset sigma **9.73 mV** (limit 10, met); arbiter offset sigma 4.64 ps, mean
++7.5 ps (project row 1.0, missed). Jitter (stretch, an estimate from .noise): 27.2 ps, unmet.
+What is not met or not built is in `signoff/pending` with its figure and reason.
 
 ## Layout (the Vernier array)
 

@@ -392,6 +392,31 @@ What this suggests:
 
 ## VTC
 
+**Fourth pass as landed: the sampled well, en_b's MIM to vddq and the node's MIM 2.05u.** The two
+fixes below were made apart (the held well for wrong_codes, en_b for stress_v) and put together.
+The held well puts the node's p+ junctions in series with the well's ~30 fF, so the node lost
+~1.5 fF and the gain fell to 0.772 ps/mV at tt (0.791 before); hand sum: gain ~ C_node / I_sink,
+so +2.5 % of gain asks ~+1.4 fF of the ~56 fF node. The node's MIM went 1.9u -> 2.15u (~+1.6 fF at
+~1.5 fF/um2): 0.804 ps/mV and span 17.57 LSB at tt, near the row's 17.7; then 2.05u (~+0.9 fF).
+Figures of the circuit as landed (full `signoff run signoff/silvern.toml`, schematic VTC; span on
+the extracted array):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | x_ss_lv_bcs | x_ss_hv_wcs |
+|---|---|---|---|---|---|---|
+| gain_ps_per_mv | 0.791 | 0.899 | 0.908 | 0.837 | 0.867 | 0.853 |
+| span_lsb (span) | 17.28 | 15.41 | 15.76 | 20.60 | 15.04 | 19.14 |
+| c_node_ff | 58.0 | 68.2 | 66.2 | 61.5 | 63.1 | 60.5 |
+| err_ref / err_in, mV | -1.85 / -1.84 | -1.46 / -1.45 | -1.77 / -2.14 | -2.39 / -2.38 | -1.77 / -1.95 | -2.02 / -2.04 |
+| det_delay_ps | 236.2 | 325.5 | 295.7 | 234.1 | 300.1 | 253.5 |
+| start_ps (clk fall to start) | 736 | 1010 | 962 | 650 | 942 | 694 |
+| vbn_kick_mv | 4.16 | 3.54 | 4.34 | 4.87 | 5.48 | 4.13 |
+| vtc_uw | 206.0 | 178.9 | 160.1 | 235.7 | 159.4 | 222.6 |
+| stress_v (widened list) | 1.268 | 1.146 | 1.175 | 1.388 | 1.176 | 1.398 |
+
+Offset sigma 9.73 mV over 30 samples (offset bench, tt; the locked 10 mV met, the plan's 7
+missed); the planted vtc_detector_width_slip now fails that row (faults, full run).
+
+
 **Fourth pass (en_b at the first conversion, x_ss_hv_wcs).** Commands, run in a scratch clone
 (schematic): `signoff sim signoff/silvern.toml vtc --corner x_ss_hv_wcs -j 1`, then
 `signoff sim signoff/silvern.toml vtc --corner tt,ss_hot,ss_cold,ff_cold,x_ss_lv_bcs,x_ss_hv_wcs -j 2`,

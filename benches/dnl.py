@@ -81,12 +81,12 @@ def _deck(skews, header, netlist, kit):
     qs = " ".join(f"q{k}" for k in range(1, 16))
     taps = [f"xv.{line}{k}" for k in range(17) for line in "sf"]
     return f"""* dnl run: silvern_vernier + silvern_bias, {n} conversions of 4 ns, skews (ps) {' '.join(map(str, skews))}
-.include {header}
+.include "{header}"
 * reltol 1e-3 in the sweep's runs (the header's 1e-4 stays for the block benches): scratch runs of
 * the lsb deck at tt gave an LSB 0.08 ps (0.5%) apart and 1.5x faster
 .options reltol=1e-3
-.include {netlist}
-.include {kit}
+.include "{netlist}"
+.include "{kit}"
 vdd VDD 0 {{vdd}}
 iref VDD iref {IREF_UA}u
 xb iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias

@@ -130,12 +130,12 @@ def _deck(kind, j, settle, levels, env):
                       *(f"v(xdut.qb{k})" for k in range(1, N_ARB + 1)), *(f"s{k}" for k in range(1, N_ARB + 1)),
                       *(f"v(xdut.xtdc.f{k})" for k in range(1, N_ARB + 1))])
     return f"""* silvern {kind} segment {j}: the whole slice, {len(conv)} conversions, levels (V) {' '.join(f'{v:.4f}' for v in conv)}
-.include {env['header']}
+.include "{env['header']}"
 * slice runs only: reltol 1e-3 (the header's 1e-4 stays for the block benches); scratch runs of the
 * lsb deck at tt gave an LSB 0.08 ps (0.5%) apart and 1.5x faster
 .options reltol=1e-3
-.include {env['netlist']}
-.include {env['kit']}
+.include "{env['netlist']}"
+.include "{env['kit']}"
 {cosim_relative(runs.inline(ROOT / 'cells' / 'silvern.sp'), env['dir'] / f'seg{j}')}
 vdd VDD 0 {{vdd}}
 * each block's supply on its own 0 V meter (the bench's top; the slice's own top ties them)

@@ -30,7 +30,7 @@ def deck(name, env):
     """The project's bench deck as a deck of its own: its title, then the corner and the cells."""
     title, _, body = (ROOT / "benches" / f"{name}.sp").read_text(encoding="utf-8").partition("\n")
     body = runs.flatten_probes(body.replace("$ROOT", str(ROOT)), "xv", runs.flat_array(env["netlist"]))
-    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n.include {env['kit']}\n{body}"
+    return f"{title}\n.include \"{env['header']}\"\n.include \"{env['netlist']}\"\n.include \"{env['kit']}\"\n{body}"
 
 
 def main():

@@ -3,6 +3,8 @@
 #   make crossings  the span at the six crossings of benches/crossings.toml, and vtc, lsb and ramp
 #               at the R11 crossing ff 85 C 1.08 V: run once outside CI (doc/crossings.md); the
 #               other R11 crossing and the lowest-span case are project corners (signoff/silvern.toml)
+#   make encoder  the encoder's RTL in Icarus: all 32768 therm patterns and the reset test, both
+#               capture edges (benches/encoder.py, the encoder bench of signoff/silvern.toml)
 #   make layout draws the Vernier array: build/gds/silvern_vernier.gds (layout/vernier_array.py)
 #   make layout-png  doc/vernier_array.png from that GDS (committed; layout/png.py)
 #   make test   builds the encoder for d_cosim and the array's layout, checks the co-simulation
@@ -24,7 +26,7 @@ GDS := build/gds/silvern_vernier.gds
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cosim-check sim crossings pytest signoff test layout layout-png
+.PHONY: all cosim cosim-check encoder sim crossings pytest signoff test layout layout-png
 
 all: test
 
@@ -61,6 +63,11 @@ cosim-check: cosim
 	  grep -qx 'failures = 0' $(COSIM)/$$deck.log && grep -qx 'unknown_bits = 0' $(COSIM)/$$deck.log \
 	    || { echo "cosim-check: $$deck failed (log: $(COSIM)/$$deck.log)"; exit 1; }; \
 	done
+
+# The encoder's self-checking bench and reset test (rows logic_failures, logic_patterns,
+# logic_reset); exits non-zero when a build or a run can't be read.
+encoder:
+	$(PYTHON) benches/encoder.py
 
 # The main job: the ramp through the whole slice at the typical corner (schematic).
 sim: cosim

@@ -5,6 +5,9 @@
 #               other R11 crossing and the lowest-span case are project corners (signoff/silvern.toml)
 #   make layout draws the Vernier array: build/gds/silvern_vernier.gds (layout/vernier_array.py)
 #   make layout-png  doc/vernier_array.png from that GDS (committed; layout/png.py)
+#   make flow   the encoder through the stock OpenROAD flow (flow/run.py, 2 threads, ~1 min):
+#               route violations, slack at the slow and fast corners, area and power
+#   make flow-png  doc/encoder_layout.png from the flow's GDS (committed; flow/png.py)
 #   make test   builds the encoder for d_cosim and the array's layout, checks the co-simulation
 #               set-up, runs the measurement tests and `signoff run` on every configuration in
 #               signoff/, and prints signoff/pending (what is not met or not built yet)
@@ -24,7 +27,7 @@ GDS := build/gds/silvern_vernier.gds
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim cosim-check sim crossings pytest signoff test layout layout-png
+.PHONY: all cosim cosim-check sim crossings pytest signoff test layout layout-png flow flow-png
 
 all: test
 
@@ -50,6 +53,19 @@ $(GDS): layout/vernier_array.py cells/silvern_dstage.sp cells/silvern_arbiter.sp
 # The committed picture of the array (generated from the GDS; not part of the test).
 layout-png: $(GDS)
 	$(KLAYOUT_RUN) -rd gds=$(GDS) -rd png=doc/vernier_array.png -r layout/png.py
+
+# The encoder (capture at the clk fall) through the stock ORFS flow on sg13g2_stdcell; the same
+# script is the bench `flow` of signoff/silvern.toml. Everything it writes is under build/flow.
+FLOW_GDS := build/flow/results/ihp-sg13g2/silvern_encoder/base/6_final.gds
+flow:
+	$(PYTHON) flow/run.py
+
+# The committed picture of the routed encoder (generated from the flow's GDS).
+flow-png: $(FLOW_GDS)
+	$(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd png=doc/encoder_layout.png -r flow/png.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/run.py
 
 # The co-simulation set-up (bridges, port order, reset, both capture edges) in plain ngspice;
 # fails unless every code read back is the expected one and no bit is unknown.

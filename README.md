@@ -116,6 +116,31 @@ CI wall time: 2131 s (35.5 min, 242 CPU-min on 8 cores) for that run, against th
 (signoff/pending, ci_time); the longest single runs are the ramp's segments at the slow
 corners on the extracted array (~15 min each at x_ss_lv_bcs and ss_cold).
 
+## The encoder's flow
+
+`flow/run.py` (`make flow`; the bench `flow` of `signoff/silvern.toml`) takes
+`rtl/silvern_encoder.sv` with CAPTURE_NEGEDGE = 1 through the stock OpenROAD flow on
+sg13g2_stdcell (`flow/config.mk`, `flow/silvern_encoder.sdc`: clk 4 ns, therm arrivals from the
+slice's measured decision window), CORNERS slow fast, 2 threads, into `build/flow` (not
+committed), then times the routed design with the flow's extracted SPEF one corner a session
+(`flow/sta.tcl`, 5 % derate). From `signoff sim signoff/silvern.toml flow` on this commit:
+
+| figure | value | limit |
+|---|---|---|
+| detailed-route violations | **0** | 0 |
+| worst slack, slow_1p08V_125C (setup, therm[13] at 5.656 ns, ss_hot's last decision) | -1.677 ns | 0 |
+| worst slack, fast_1p32V_m40C (hold, therm_q to code[0]) | **0.214 ns** | 0 |
+| setup slack of the ones count, register to register, slow | 0.88 ns | |
+| cell area (fill excluded) / die | 2108.3 / 12435.6 um2 | |
+| power at typ_1p20V_25C, OpenSTA's default activity (inputs 0.1 a period) | 534.5 uW | |
+| flow time (ORFS and three timing sessions) | ~60-75 s wall, ~55-65 s CPU | |
+
+The slow slack is the analog's late decisions (signoff/pending, slack_slow and
+capture_margin), not the logic. The encoder's power is the flow's estimate, not simulated: the
+ramp's supply power does not include it.
+
+![the routed encoder](doc/encoder_layout.png)
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`). It runs every

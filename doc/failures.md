@@ -642,3 +642,17 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   first-against-repeat skew at ss_cold is 6.5 ps for the 0.4 V step (53.4 ps before). Left: ~1.4 %
   of a move in conversion still reaches the node through the well (0.29 LSB for a 0.4 V step at tt);
   err_in -2.12 mV at ss_cold.
+
+## Encoder flow (flow/run.py, flow/sta.tcl)
+
+- **A slack read in seconds passed as zero.** The first per-corner timing script printed
+  `sta::worst_slack_cmd`, which returns OpenSTA's internal unit (seconds): -1.68e-9 was formatted
+  as `slack_slow_ns = -0.0000` and the slow row would have read as met at 0. Fix: the Tcl
+  `worst_slack -max/-min` (user units, ns), printed beside OpenSTA's own `report_worst_slack`,
+  and flow/run.py fails unless the two agree to 1 ps.
+- **Slow-corner slack -1.677 ns (row slack_slow).** Not a flaw of the logic: the therm capture's
+  setup at slow_1p08V_125C with therm arriving 5.656 ns after the clk fall (the slice's last
+  decision at ss_hot, ramp bench, extracted array) against the next clk fall at 4.0 ns plus the
+  tree's 0.30 ns. The ones count has +0.88 ns between its registers. The arrival is the measured
+  one, as the brief requires; the fix is the analog's (capture_margin: the last decision must
+  come by ~3.98 ns at ss). Open.

@@ -1060,3 +1060,33 @@ extraction: 1.4-1.6x on the slice (ss_cold, tt), ~60-70 CPU-minutes less, so ~17
 ~22 min on 8 cores plus the ~5 min that CI spends outside them, ~27 min (an estimate; not run).
 It needs signoff's extraction or the project's own (`extracted = "path"`) and moves the capture
 margin, and one slow-corner code, as above.
+
+## Encoder in the stock flow (flow/, review item R8)
+
+Hand sums from the sg13g2_stdcell Liberty and LEF, written beside the first run's figures (in
+brackets, from `signoff sim signoff/silvern.toml flow`; the tree's latency read back from it):
+- Cells: 15 + 4 = 19 sg13g2_dfrbpq_1 (async reset, 12.96 x 3.78 = 49.0 um2 each, 931 um2), and the
+  15-input ones count, ~11 full-adder equivalents (~4 XOR-class gates each, ~10-15 um2): ~700 um2.
+  Total ~1,650 um2; at 30 % use a core of ~75 x 75 um inside the platform's 17.5 um margin for its
+  rings: a die near 110 x 110 um. (Synthesis gave 95 cells, 1756 um2; the routed design 2108 um2
+  with the tree, the ports' buffers and the clock inverters; die 12436 um2.)
+- Capture setup, slow corner: the therm register takes the conversion's last decision at the next
+  clk fall, so t_last <= T + L_clk - t_su - t_buf, with T = 4.0 ns, the tree's latency
+  L_clk ~0.3 ns (two buffer levels and the inverter in front of each negative-edge flop), the
+  flop's setup t_su ~0.2 ns and the port's input buffer t_buf ~0.1 ns: t_last <= ~4.0 ns. The
+  slice's measured last decisions (ramp bench, extracted array): 3.826 ns tt, 2.894 ff_cold,
+  4.739 ss_cold, 5.656 ss_hot; so the slow corner's slack is about 4.0 - 5.656 = -1.7 ns, and
+  ss_cold alone about -0.8 ns. The flow gave -1.677 ns (slow_1p08V_125C, 5 % derate, the flow's
+  SPEF): the analog's, not the logic's.
+- Capture hold: the next conversion's first decision must follow the capture by
+  L_clk + t_hold ~0.3 ns; the slice's first decisions are 1.06-1.88 ns after the clk fall, so
+  >= 0.7 ns of hold slack at both corners. (The flow's worst hold, fast corner: 0.214 ns, on the
+  register-to-register path therm_q to code[0], not on therm.)
+- Ones count, register to register: ~6 gate levels of XOR and AO at ~0.3-0.4 ns each at the slow
+  corner, ~2.2 ns against 4.0 ns. (Flow: 0.88 ns of setup slack at slow.)
+- Power at typ, 250 MHz: the flop's clock-pin energy in the Liberty, ~32 fJ a cycle (rise 11, fall
+  21 fJ), x 19 = 0.6 pJ, 150 uW; the tree (~0.1 pF with the flop clock pins) ~0.14 pJ a cycle,
+  36 uW; the count, with OpenSTA's default input activity of 0.1 a period, a few tens of uW. Sum
+  ~250 uW. (The flow's report: 534.5 uW, of which 295 sequential, 123 clock, 117 combinational;
+  the sequential part is ~2x the clock-pin sum; the gap is not yet traced, the D and Q arcs'
+  energy being the first suspect.) About 0.5 mW on top of the ramp's 0.81 mW at tt: the encoder is not in ramp.power_mw.

@@ -133,7 +133,7 @@ committed), then times the routed design with the flow's extracted SPEF one corn
 | setup slack of the ones count, register to register, slow | 0.88 ns | |
 | cell area (fill excluded) / die | 2108.3 / 12435.6 um2 | |
 | power at typ_1p20V_25C, OpenSTA's default activity (inputs 0.1 a period) | 534.5 uW | |
-| flow time (ORFS and three timing sessions) | ~60-75 s wall, ~55-65 s CPU | |
+| flow time (ORFS and three timing sessions, 2 threads; four runs) | 56-75 s wall, 56-72 s CPU | |
 
 The slow slack is the analog's late decisions (signoff/pending, slack_slow and
 capture_margin), not the logic. The encoder's power is the flow's estimate, not simulated: the

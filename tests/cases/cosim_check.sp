@@ -1,5 +1,5 @@
-* cosim_check: the encoder rtl/silvern_encoder.sv (CAPTURE_NEGEDGE = 0, the build the slice
-* uses) run as d_cosim (Icarus) inside ngspice: ideal sources with 30 ps edges -> 10 ps adc
+* cosim_check: the encoder rtl/silvern_encoder.sv (CAPTURE_NEGEDGE = 0, capture at clk rise; the slice
+* uses the clk-fall build, checked by cosim_check_negedge.sp) run as d_cosim (Icarus) inside ngspice: ideal sources with 30 ps edges -> 10 ps adc
 * bridges -> encoder -> dac bridges -> the codes, read as the ramp reads them. Digital only, no
 * kit models. Build with `make cosim`; `make cosim-check` runs it from this folder.
 * Prints code_in_reset, code_after_reset, code_p1 .. code_p11 with the expected counts,

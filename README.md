@@ -141,6 +141,14 @@ ramp's supply power does not include it.
 
 ![the routed encoder](doc/encoder_layout.png)
 
+The encoder's RTL bench (`benches/encoder.py`, the bench `encoder`; Icarus, `make encoder`) runs
+all 32768 thermometer patterns through both registers, with the real latency, for both capture
+edges, against the ones count and a bubble rule (a pattern d bits from its nearest thermometer
+patterns reads within d LSB of one of them), and a reset test at time 0 and at four instants in
+operation. From `signoff sim signoff/silvern.toml encoder`: failures **0**, patterns **32768**,
+unknown bits after reset **0** (the locked logic rows, met). The planted fault
+encoder_ones_skips_q1 (the ones count starts at therm[1]) gave 32776 failures in a scratch run.
+
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`). It runs every

@@ -656,3 +656,13 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   tree's 0.30 ns. The ones count has +0.88 ns between its registers. The arrival is the measured
   one, as the brief requires; the fix is the analog's (capture_margin: the last decision must
   come by ~3.98 ns at ss). Open.
+
+## Benches in a folder whose path holds a space
+
+- **Every ramp, span and dnl deck stopped at its first .include.** A CI run on a clean clone in a
+  folder named with a space ("Silvern CI") failed: ngspice read `.include /tmp/.../Silvern` and
+  stopped ("Could not find include file"), so codes_tt, codes_all, monotonic, power_tt, dnl_tt
+  and the span rows had no value. Cause: the command benches (benches/slice.py, span.py, dnl.py)
+  wrote the header, netlist and kit paths unquoted. Fix: each path is quoted; the same four
+  benches at tt from a clone in such a folder gave the full run's figures (`signoff sim
+  signoff/silvern.toml span ramp swing dnl --corner tt -j 8`).

@@ -21,6 +21,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -58,7 +59,22 @@ def figure(text, name, where):
     return float(m[0])
 
 
+def space_free(root):
+    """The project's root as make can take it: make splits a path at a space (its include and its
+    word lists), so a root whose path holds one is seen through a symlink in a temporary folder."""
+    if not re.search(r"\s", str(root)):
+        return root
+    link = Path(tempfile.mkdtemp(prefix="silvern-flow-")) / "root"
+    if re.search(r"\s", str(link)):
+        fail(f"no space-free temporary folder for the flow ({link})")
+    link.symlink_to(root, target_is_directory=True)
+    return link
+
+
 def main():
+    global FLOW_DIR, WORK
+    base = space_free(ROOT)
+    FLOW_DIR, WORK = base / "flow", base / "build" / "flow"
     # A bare environment has no PATH: the machine's tools sit in /usr/local/bin and /usr/bin.
     os.environ.setdefault("PATH", "/usr/local/bin:/usr/bin:/bin")
     if not (FLOW_HOME / "Makefile").is_file():

@@ -60,21 +60,25 @@ def figure(text, name, where):
 
 
 def space_free(root):
-    """The project's root as make can take it: make splits a path at a space (its include and its
-    word lists), so a root whose path holds one is seen through a symlink in a temporary folder."""
+    """A folder whose path make and the flow's scripts can take: make splits a path at a space
+    (its include and its word lists) and the flow's scripts resolve symlinks, so when the
+    project's path holds a space the flow runs on copies of flow/ and rtl/ in a temporary
+    folder, and its outputs are copied to build/flow afterwards."""
     if not re.search(r"\s", str(root)):
         return root
-    link = Path(tempfile.mkdtemp(prefix="silvern-flow-")) / "root"
-    if re.search(r"\s", str(link)):
-        fail(f"no space-free temporary folder for the flow ({link})")
-    link.symlink_to(root, target_is_directory=True)
-    return link
+    base = Path(tempfile.mkdtemp(prefix="silvern-flow-"))
+    if re.search(r"\s", str(base)):
+        fail(f"no space-free temporary folder for the flow ({base})")
+    shutil.copytree(root / "flow", base / "flow")
+    shutil.copytree(root / "rtl", base / "rtl")
+    return base
 
 
 def main():
     global FLOW_DIR, WORK
     base = space_free(ROOT)
     FLOW_DIR, WORK = base / "flow", base / "build" / "flow"
+    shutil.rmtree(ROOT / "build" / "flow", ignore_errors=True)
     # A bare environment has no PATH: the machine's tools sit in /usr/local/bin and /usr/bin.
     os.environ.setdefault("PATH", "/usr/local/bin:/usr/bin:/bin")
     if not (FLOW_HOME / "Makefile").is_file():
@@ -137,6 +141,8 @@ def main():
     print(f"encoder_power_uw = {figure(text, 'power_uw', log):.3f}")
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
+    if base != ROOT:
+        shutil.copytree(WORK, ROOT / "build" / "flow", symlinks=True)
 
 
 if __name__ == "__main__":

@@ -657,7 +657,7 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   one, as the brief requires; the fix is the analog's (capture_margin: the last decision must
   come by ~3.98 ns at ss). Open.
 
-## Benches in a folder whose path holds a space
+## Benches and the flow in a folder whose path holds a space
 
 - **Every ramp, span and dnl deck stopped at its first .include.** A CI run on a clean clone in a
   folder named with a space ("Silvern CI") failed: ngspice read `.include /tmp/.../Silvern` and
@@ -666,3 +666,10 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   wrote the header, netlist and kit paths unquoted. Fix: each path is quoted; the same four
   benches at tt from a clone in such a folder gave the full run's figures (`signoff sim
   signoff/silvern.toml span ramp swing dnl --corner tt -j 8`).
+- **The encoder's flow stopped at its first step in the same folder.** ORFS is driven by make,
+  which splits a path at a space ("PLATFORM variable not set": the design's config.mk was never
+  read), and its synthesis script resolves symlinks, so a space-free symlink to the project
+  failed too ("ambiguous redirect"). Fix: flow/run.py runs the flow on copies of flow/ and rtl/
+  in a temporary folder when the project's path holds a space, and copies the outputs to
+  build/flow; from a clone in such a folder under an empty environment, `signoff sim
+  signoff/silvern.toml flow` gave the same figures (route violations 0, slack -1.6769 / 0.2139 ns).

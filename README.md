@@ -45,8 +45,18 @@ edge and 12-14 codes appear (see the table and `signoff/pending`).
 | silvern_encoder | rtl/silvern_encoder.sv | register the thermometer, count ones, register the code; async active-low reset |
 
 The encoder captures at the clk fall after a conversion, while the arbiters' latches still hold
-the decision. Sizes and their hand sums: `doc/sizing.md`; design failures met: `doc/failures.md`;
+the decision. cells/silvern.sp loads the encoder's d_cosim build (`make cosim`) from
+`$ROOT/build/cosim/silvern_encoder_negedge.vvp`: a deck that includes cells/silvern.sp must
+replace $ROOT with the project's root, which ngspice does not expand (the project's benches do
+this). Sizes and their hand sums: `doc/sizing.md`; design failures met: `doc/failures.md`;
 the review items and their status: `doc/review.md`; crossings: `doc/crossings.md`.
+
+After power-up the codes are not valid until the line bias (vbp_s, vbp_f) has settled: its
+filter capacitors rise with the supply and only the bias branch's few microamps pull them down,
+which takes several hundred nanoseconds at tt and longer at ss_cold. A fast supply ramp with the
+clock running was seen to give wrong codes for that time; with the clock held high until the
+bias has settled, the slice is correct from the second conversion. The project has no bench of
+its own for the start-up time yet, so no figure of its own is given here.
 
 ## Results
 

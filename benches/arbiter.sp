@@ -2,7 +2,7 @@ silvern arbiter bench: arbiter offset (row arbiter_offset_sigma, 30 fixed-seed s
 * Circuit: silvern_bias (Iref from the bench) feeding two short line pieces, as stage 1 of the
 * array (cells/silvern_vernier.sp): start -> slow stage 0 -> slow stage 1 -> tap d, stop -> fast
 * stage 0 -> fast stage 1 -> tap ck. Each tap carries the arbiter input, the next stage of its line
-* and the drawn array's tap wire (extracted: 8.4 fF slow, 8.1 fF fast); q and qb each drive a kit buffer input. start/stop: 30 ps-edge
+* and the drawn array's tap wire (extracted: 8.3 fF slow, 8.0 fF fast); q and qb each drive a kit buffer input. start/stop: 30 ps-edge
 * sources through 50 ohm and two kit inverters, high 2 ns of every 4 ns.
 * Two conversions a run: conversion 1 (start at 1 ns) has stop 400 ps ahead of start, so the
 * latch holds q = 0; conversion 2 (start at 5 ns) has stop skew_ps after start and is measured:
@@ -49,18 +49,18 @@ xso2 stop so2 VDD 0 sg13g2_inv_1
 * slow line piece (start edge), as slow stages 0, 1, 2 of the array
 xs0 start s0 vbn_s vbp_s VDD 0 silvern_dstage   $ stage ahead of the tap (slow bias): tap stage's real driver
 xs1 s0 d vbn_s vbp_s VDD 0 silvern_dstage      $ tap stage: its output is the arbiter's d
-xsm0 0 s0 0 0 sg13_lv_nmos w=1u l=0.44u               $ slow tap dC on the stage ahead's output (as slow taps 1..16) (NMOS gate capacitor)
-xsm1 0 d 0 0 sg13_lv_nmos w=1u l=0.44u                $ slow tap dC on d, as in the array (NMOS gate capacitor)
+xsm0 0 s0 0 0 sg13_lv_nmos w=1.5u l=0.43u               $ slow tap dC on the stage ahead's output (as slow taps 1..16) (NMOS gate capacitor)
+xsm1 0 d 0 0 sg13_lv_nmos w=1.5u l=0.43u                $ slow tap dC on d, as in the array (NMOS gate capacitor)
 xs2 d s2 vbn_s vbp_s VDD 0 silvern_dstage      $ next stage of the line: part of the d tap load
-xsm2 0 s2 0 0 sg13_lv_nmos w=1u l=0.44u               $ slow tap dC on the next tap (NMOS gate capacitor)
-cd d 0 8.4f                                          $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cs2 s2 0 8.4f                                        $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
+xsm2 0 s2 0 0 sg13_lv_nmos w=1.5u l=0.43u               $ slow tap dC on the next tap (NMOS gate capacitor)
+cd d 0 8.3f                                          $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cs2 s2 0 8.3f                                        $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
 * fast line piece (stop edge), as fast stages 0, 1, 2 of the array
 xf0 stop f0 vbn_f vbp_f VDD 0 silvern_dstage   $ stage ahead of the tap (fast bias)
 xf1 f0 ck vbn_f vbp_f VDD 0 silvern_dstage     $ tap stage: its output is the arbiter's ck
 xf2 ck f2 vbn_f vbp_f VDD 0 silvern_dstage     $ next stage of the line: part of the ck tap load
-cck ck 0 8.1f                                        $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-cf2 f2 0 8.1f                                        $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
+cck ck 0 8.0f                                        $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+cf2 f2 0 8.0f                                        $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
 * the arbiter under test and its loads
 xa d ck q qb VDDA 0 silvern_arbiter
 xlq ql q VDD 0 sg13g2_buf_1                        $ q drives one kit cell input, as at the top

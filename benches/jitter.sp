@@ -15,7 +15,7 @@ silvern jitter bench: delay-line jitter, an ESTIMATE from .noise at a static swi
 *   4. sigma_stage = vn / SR, the rms timing noise of one edge through one stage;
 *   5. the 15 stages of each line, all uncorrelated: jitter_ps = sqrt(15 (sigma_slow^2 + sigma_fast^2)).
 * Each stage under test carries its real load, as in the array (cells/silvern_vernier.sp): the
-* next stage of its line, an arbiter input and the drawn array's tap wire (extracted: 8.4 fF slow, 8.1 fF fast); its bias comes from
+* next stage of its line, an arbiter input and the drawn array's tap wire (extracted: 8.3 fF slow, 8.0 fF fast); its bias comes from
 * its own silvern_bias at Iref 10 uA. Slow line stage on vbn_s/vbp_s (arbiter d), fast line on vbn_f/vbp_f (ck);
 * the stage ahead of the one under test is the array's dummy stage 0 (slow bias in both lines).
 * The static point holds both inverters of the stage in their high-gain region for all time, so
@@ -40,10 +40,10 @@ xns ins ons vbn_ls vbp_ls VDD 0 silvern_dstage           $ stage under test (slo
 xnsn ons nsn vbn_ls vbp_ls VDD 0 silvern_dstage          $ next stage of the line: part of the tap load
 xnsa ons nsck nsq nsqb VDD 0 silvern_arbiter             $ arbiter d input on the tap
 vnsck nsck 0 0                                           $ that arbiter's ck held low (precharge)
-cns ons 0 8.4f                                             $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cnsn nsn 0 8.4f                                            $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-xmns 0 ons 0 0 sg13_lv_nmos w=1u l=0.44u                  $ slow tap dC, as in the array (NMOS gate capacitor)
-xmnsn 0 nsn 0 0 sg13_lv_nmos w=1u l=0.44u                 $ slow tap dC on the next tap (NMOS gate capacitor)
+cns ons 0 8.3f                                             $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cnsn nsn 0 8.3f                                            $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+xmns 0 ons 0 0 sg13_lv_nmos w=1.5u l=0.43u                  $ slow tap dC, as in the array (NMOS gate capacitor)
+xmnsn 0 nsn 0 0 sg13_lv_nmos w=1.5u l=0.43u                 $ slow tap dC on the next tap (NMOS gate capacitor)
 * fast line stage
 ibf VDD ibf 10u
 xbf ibf vbn_vtc_f vbp_det_f vbn_lfs vbp_lfs vbn_lf vbp_lf VDD 0 silvern_bias
@@ -52,8 +52,8 @@ xnf inf onf vbn_lf vbp_lf VDD 0 silvern_dstage           $ stage under test (fas
 xnfn onf nfn vbn_lf vbp_lf VDD 0 silvern_dstage          $ next stage of the line
 xnfa nfd onf nfq nfqb VDD 0 silvern_arbiter              $ arbiter ck input on the tap
 vnfd nfd 0 0                                             $ that arbiter's d held low
-cnf onf 0 8.1f                                             $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-cnfn nfn 0 8.1f                                            $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
+cnf onf 0 8.0f                                             $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+cnfn nfn 0 8.0f                                            $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
 
 * --- transient copies for the slew: the same stage, driven by a real stage edge ---------------
 * source: 30 ps edges through 50 ohm and two kit inverters, then one line stage (as the array's
@@ -67,25 +67,25 @@ xp2 p3 p2 VDD 0 sg13g2_inv_1
 * slow line
 xts0 p3 tsi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test
 xtsia tsi tsck tsiq tsiqb VDD 0 silvern_arbiter          $ arbiter input on that tap
-cts0 tsi 0 8.4f                                            $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-xmts0 0 tsi 0 0 sg13_lv_nmos w=1u l=0.44u                 $ slow tap dC, as in the array (NMOS gate capacitor)
+cts0 tsi 0 8.3f                                            $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+xmts0 0 tsi 0 0 sg13_lv_nmos w=1.5u l=0.43u                 $ slow tap dC, as in the array (NMOS gate capacitor)
 xts tsi tso vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage under test (slow line), transient copy
 xtsn tso tsn vbn_lt vbp_lt VDD 0 silvern_dstage          $ next stage of the line
 xtsa tso tsck tsq tsqb VDD 0 silvern_arbiter             $ arbiter d input on the tap
-cts tso 0 8.4f                                             $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-ctsn tsn 0 8.4f                                            $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-xmts 0 tso 0 0 sg13_lv_nmos w=1u l=0.44u                  $ slow tap dC, as in the array (NMOS gate capacitor)
-xmtsn 0 tsn 0 0 sg13_lv_nmos w=1u l=0.44u                 $ slow tap dC on the next tap (NMOS gate capacitor)
+cts tso 0 8.3f                                             $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+ctsn tsn 0 8.3f                                            $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+xmts 0 tso 0 0 sg13_lv_nmos w=1.5u l=0.43u                  $ slow tap dC, as in the array (NMOS gate capacitor)
+xmtsn 0 tsn 0 0 sg13_lv_nmos w=1.5u l=0.43u                 $ slow tap dC on the next tap (NMOS gate capacitor)
 vtsck tsck 0 0                                           $ the two arbiters' ck held low
 * fast line
 xtf0 p3 tfi vbn_lt vbp_lt VDD 0 silvern_dstage           $ stage ahead of the one under test
 xtfia tfd tfi tfiq tfiqb VDD 0 silvern_arbiter           $ arbiter input on that tap
-ctf0 tfi 0 8.1f                                            $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
+ctf0 tfi 0 8.0f                                            $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
 xtf tfi tfo vbn_ltf vbp_ltf VDD 0 silvern_dstage     $ stage under test (fast line), transient copy
 xtfn tfo tfn vbn_ltf vbp_ltf VDD 0 silvern_dstage    $ next stage of the line
 xtfa tfd tfo tfq tfqb VDD 0 silvern_arbiter              $ arbiter ck input on the tap
-ctf tfo 0 8.1f                                             $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-ctfn tfn 0 8.1f                                            $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
+ctf tfo 0 8.0f                                             $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+ctfn tfn 0 8.0f                                            $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
 vtfd tfd 0 0                                             $ the two arbiters' d held low
 
 * .save names the noise vectors too: without them .noise keeps no data

@@ -22,7 +22,7 @@ xbias iref vbn_vtc vbp_det vbn_s vbp_s vbn_f vbp_f VDD 0 silvern_bias
 xvtc vin vref smp smp_b vbn_vtc vbp_det start stop VDD 0 silvern_vtc
 xl0s start l0s vbn_s vbp_s VDD 0 silvern_dstage   $ slow line dummy stage 0 (slow bias, as in the array)
 xl1s l0s l1s vbn_s vbp_s VDD 0 silvern_dstage    $ slow stage 1
-xl1sm 0 l1s 0 0 sg13_lv_nmos w=1u l=0.44u               $ slow tap 1's dC, as in the array (NMOS gate capacitor)
+xl1sm 0 l1s 0 0 sg13_lv_nmos w=1.5u l=0.43u               $ slow tap 1's dC, as in the array (NMOS gate capacitor)
 xl0f stop l0f vbn_s vbp_s VDD 0 silvern_dstage   $ fast line dummy stage 0: slow bias too (R24)
 xl1f l0f l1f vbn_f vbp_f VDD 0 silvern_dstage    $ fast stage 1
 

@@ -34,65 +34,65 @@ xf0 stop f0 vbn_s vbp_s VDDL 0 silvern_dstage
 xs1 s0 s1 vbn_s vbp_s VDDL 0 silvern_dstage
 xf1 f0 f1 vbn_f vbp_f VDDL 0 silvern_dstage
 xa1 s1 f1 q1 qb1 VDD 0 silvern_arbiter
-cs1 s1 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf1 f1 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm1 0 s1 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs1 s1 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf1 f1 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm1 0 s1 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl1 ql1 q1 VDD 0 sg13g2_buf_1
 xs2 s1 s2 vbn_s vbp_s VDDL 0 silvern_dstage
 xf2 f1 f2 vbn_f vbp_f VDDL 0 silvern_dstage
 xa2 s2 f2 q2 qb2 VDD 0 silvern_arbiter
-cs2 s2 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf2 f2 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm2 0 s2 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs2 s2 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf2 f2 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm2 0 s2 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl2 ql2 q2 VDD 0 sg13g2_buf_1
 xs3 s2 s3 vbn_s vbp_s VDDL 0 silvern_dstage
 xf3 f2 f3 vbn_f vbp_f VDDL 0 silvern_dstage
 xa3 s3 f3 q3 qb3 VDD 0 silvern_arbiter
-cs3 s3 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf3 f3 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm3 0 s3 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs3 s3 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf3 f3 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm3 0 s3 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl3 ql3 q3 VDD 0 sg13g2_buf_1
 xs4 s3 s4 vbn_s vbp_s VDDL 0 silvern_dstage
 xf4 f3 f4 vbn_f vbp_f VDDL 0 silvern_dstage
 xa4 s4 f4 q4 qb4 VDD 0 silvern_arbiter
-cs4 s4 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf4 f4 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm4 0 s4 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs4 s4 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf4 f4 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm4 0 s4 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl4 ql4 q4 VDD 0 sg13g2_buf_1
 xs5 s4 s5 vbn_s vbp_s VDDL 0 silvern_dstage
 xf5 f4 f5 vbn_f vbp_f VDDL 0 silvern_dstage
 xa5 s5 f5 q5 qb5 VDD 0 silvern_arbiter
-cs5 s5 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf5 f5 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm5 0 s5 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs5 s5 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf5 f5 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm5 0 s5 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl5 ql5 q5 VDD 0 sg13g2_buf_1
 xs6 s5 s6 vbn_s vbp_s VDDL 0 silvern_dstage
 xf6 f5 f6 vbn_f vbp_f VDDL 0 silvern_dstage
 xa6 s6 f6 q6 qb6 VDD 0 silvern_arbiter
-cs6 s6 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf6 f6 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm6 0 s6 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs6 s6 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf6 f6 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm6 0 s6 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl6 ql6 q6 VDD 0 sg13g2_buf_1
 xs7 s6 s7 vbn_s vbp_s VDDL 0 silvern_dstage
 xf7 f6 f7 vbn_f vbp_f VDDL 0 silvern_dstage
 xa7 s7 f7 q7 qb7 VDD 0 silvern_arbiter
-cs7 s7 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf7 f7 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm7 0 s7 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs7 s7 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf7 f7 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm7 0 s7 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl7 ql7 q7 VDD 0 sg13g2_buf_1
 xs8 s7 s8 vbn_s vbp_s VDDL 0 silvern_dstage
 xf8 f7 f8 vbn_f vbp_f VDDL 0 silvern_dstage
 xa8 s8 f8 q8 qb8 VDD 0 silvern_arbiter
-cs8 s8 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf8 f8 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm8 0 s8 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs8 s8 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf8 f8 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm8 0 s8 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl8 ql8 q8 VDD 0 sg13g2_buf_1
 xs9 s8 s9 vbn_s vbp_s VDDL 0 silvern_dstage
 xf9 f8 f9 vbn_f vbp_f VDDL 0 silvern_dstage
 xa9 s9 f9 q9 qb9 VDD 0 silvern_arbiter
-cs9 s9 0 8.4f $ tap wire of the drawn array (extracted, Magic c: 8.4 fF on a slow tap)
-cf9 f9 0 8.1f $ tap wire of the drawn array (extracted, Magic c: 8.1 fF on a fast tap)
-xcm9 0 s9 0 0 sg13_lv_nmos w=1u l=0.44u $ slow tap dC, as in the array (NMOS gate capacitor)
+cs9 s9 0 8.3f $ tap wire of the drawn array (extracted, Magic c: 8.3 fF on a slow tap)
+cf9 f9 0 8.0f $ tap wire of the drawn array (extracted, Magic c: 8.0 fF on a fast tap)
+xcm9 0 s9 0 0 sg13_lv_nmos w=1.5u l=0.43u $ slow tap dC, as in the array (NMOS gate capacitor)
 xl9 ql9 q9 VDD 0 sg13g2_buf_1
 * operating-point help: lines idle low, latches reset (a bistable SR latch otherwise stalls the OP search)
 .nodeset v(start)=0 v(stop)=0 v(s0)=0 v(f0)=0 v(s1)=0 v(f1)=0 v(s2)=0 v(f2)=0 v(s3)=0 v(f3)=0 v(s4)=0 v(f4)=0 v(s5)=0 v(f5)=0 v(s6)=0 v(f6)=0 v(s7)=0 v(f7)=0 v(s8)=0 v(f8)=0 v(s9)=0 v(f9)=0

@@ -12,8 +12,8 @@ STAGES = 15
 # cancels, so LSB = Cox W L (V_eff - Vt) / I moves with the starve current, not with the logic
 # speed, and carries no MIM corner (+-10 %). A MIM of 1.54u (the second attempt) moved the LSB
 # 1.57x from tt to ss_cold and 0.73x to ff_cold; this cap 1.24x and 0.90x (stage bench, schematic).
-DC = "sg13_lv_nmos w=1u l=0.44u"
-DC_WHY = "dC: NMOS gate cap, 0.44 um2 (~5.6 fF in inversion, none below Vt); l=0.44u sets the span on the EXTRACTED array: 17.29 LSB at tt, 15.09-20.57 at the locked corners (span bench; 0.47u gave 16.15 at tt)"
+DC = "sg13_lv_nmos w=1.5u l=0.43u"
+DC_WHY = "dC: NMOS gate cap, 1.5u x 0.43u (0.65 um2, ~8.4 fF in inversion, none below Vt), with the stage's 250 uA tap driver; l=0.43u sets the span on the EXTRACTED array: 17.36 LSB at tt, 14.65 ss_hot, 14.70 x_ss_lv_bcs, 22.03 ff_cold (span bench; 0.44u gave 16.97 at tt and 14.31 at ss_hot)"
 
 HEAD = f"""\
 * silvern_vernier — the 15-stage Vernier TDC array (drawn: a listed cell of its own).

@@ -9,11 +9,12 @@
 * high while both taps are low (so always while ck is low, see below); at every decision one of
 * them falls (on for q = 1, op for q = 0), never before ck has risen.
 * Operating point of the sizes: tt, 1.2 V, 27 C, Iref 10 uA, taps from the present line pieces
-* (benches/arbiter.sp). Figures of this cell there, schematic: offset +4.25 ps nominal, resolve_ps
-* 292.2 ps, supply power 3.60 / 7.45 uW latch holding / moving (signoff sim signoff/silvern.toml
-* arbiter --corner tt --samples 0 -j 2); offset mean / sigma +4.38 / 2.26 ps over 30 samples (the
-* same with --samples 30; sample 19 lost one transient, see doc/sizing.md); pin load 4.77 / 4.82 fF
-* on d / ck and tap 20-80% slopes 8.26 / 10.04 mV/ps (scratch deck, pin charge over one edge).
+* (benches/arbiter.sp, the second stage design with its 250 uA tap driver). Figures of this cell
+* there, schematic, 30 samples (`signoff sim signoff/silvern.toml arbiter --corner tt --samples 30`):
+* offset mean / sigma +7.6 / 3.70 ps, resolve_ps 289-318 ps at a 1 ps tie, supply power 3.65 /
+* 7.58 uW latch holding / moving. The first stage design's slower taps gave 4.64 ps sigma and
+* 309-341 ps; pin load 4.77 / 4.82 fF on d / ck with 0.15u precharge PMOS (scratch deck, pin
+* charge over one edge; not rerun at 0.3u, ~0.2 fF more by hand).
 *
 * How it works. With both taps low the series precharge PMOS hold on and op high and the tail is
 * off. The tail is two swapped series stacks (d over ck, ck over d): it conducts only once BOTH
@@ -47,11 +48,12 @@ XM3 on op x1 VSS sg13_lv_nmos w=1.0u l=0.13u   $ NMOS regeneration; 1.0u against
 XM4 op on x2 VSS sg13_lv_nmos w=0.6u l=0.13u   $ regeneration on op's side, 0.6u as the untrimmed cell; see M3
 XM5 on op VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ PMOS regeneration and hold of the decided state
 XM6 op on VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ matched to M5
-* --- precharge: series PMOS on each sense node, conducting only with both taps low (~2 ns available)
-XPN1 pn ck VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum: 2 ns to recharge ~4 fF; ck above d on on's side
-XPN2 on d pn VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum
-XPP1 pp d VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ minimum; order swapped on op's side: equal loads on d and ck
-XPP2 op ck pp VDD sg13_lv_pmos w=0.15u l=0.13u  $ minimum
+* --- precharge: series PMOS on each sense node, conducting only with both taps low (~2 ns at the
+* lines' start, ~1.2 ns at their end at ss_hot, where each tap's pulse has grown by the reset edges)
+XPN1 pn ck VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ precharge of on with XPN2: 0.3u recharges the sense nodes in the ~1.2 ns that both taps stay low at the end of the lines at ss_hot (0.15u left arbiters 10-15 unarmed there: the ramp's undecided conversions); ck above d on on's side
+XPN2 on d pn VDD sg13_lv_pmos w=0.3u l=0.13u   $ see XPN1
+XPP1 pp d VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ see XPN1; order swapped on op's side: equal loads on d and ck
+XPP2 op ck pp VDD sg13_lv_pmos w=0.3u l=0.13u  $ see XPN1
 * --- NAND SR latch: on low sets q = 1, op low sets q = 0, both high (precharge) holds
 XL1a q on VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND1 pull-up from on: drives q (buf_1 input + NAND2, ~5 fF)
 XL1b q qb VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ NAND1 pull-up, feedback

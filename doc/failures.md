@@ -125,6 +125,61 @@
   or only which draws of the fixed seeds fall on the stage devices; a sigma from 30 samples
   carries a standard error of about 13%. Open, with the row.
 
+## Stage mismatch over 130 seeds (rows stage_sigma, stage_sigma_130)
+
+- **The stage's sigma read 2.45 ps over the locked row's 30 seeds, and 2.94 ps over 130.** The
+  stage bench unchanged (benches/stage.sp, tt, schematic, the drawn taps' wire as capacitors)
+  gave 2.45 ps over seeds 1-30, and 2.935 ps over seeds 1-130 (`signoff sim
+  signoff/silvern.toml stage130 --corner tt --samples 130`, the first stage; the project's row
+  stage_sigma_130 failed). A sigma from 30 samples carries a standard error of ~13 %: the locked
+  row read 2 % under the limit on a stage whose sigma is ~20 % over it.
+- **Cause: the switches' threshold over the slope of the node on their gate, and the PMOS
+  switch's length.** Scratch copies of the stage deck (build outside the project, seeds 1-40,
+  every device mismatched but one group at a time): NMOS switch XMN1s 1.96 ps, PMOS switch XMP2s
+  1.33, PMOS starve 0.71, NMOS starve 0.37, reset devices 0.19 / 0.18, dC 0.15, bias, arbiters
+  and kit cells 0.78 (2.50 ps with all). By the kit's mismatch parameters one at a time (a
+  scratch copy of the model's mismatch file with the others at zero, seeds 1-60): threshold
+  2.47 ps, the absolute 2 nm sigma of L 1.75, mobility 0.50, width 0.20; of the switches, XMN1s
+  is threshold-bound (2.05 ps against 0.36 from L) and XMP2s length-bound (1.33 against 0.62).
+  A DC scratch run of the kit's models: 2 nm of L moves a 0.13u PMOS's current 2.2 %, a 0.15u one
+  1.4 %, a 0.18u one 0.9 %; the NMOS is reverse-short-channel (more current at 0.18u than 0.13u
+  near the trip).
+- **Attempts (scratch stage runs, seeds 1-40 or 1-60, sigma of dt; the first design 2.50 /
+  2.75 ps; line power from the deck's own supply, the first design 424 uW):**
+  1. wider switches at 0.13u: XMN1s 2.7u 2.36 ps (+36 uW), 3.6u 2.35 ps (+71 uW); XMP2s
+     2.7u/0.18u 2.49 ps, 3.6u/0.18u 2.58 ps (the mid node slower, t1 +27 ps). Wider devices
+     load the node that drives them as much as they gain.
+  2. the NMOS switch at 0.18u: 1.8u 2.35 ps (+12 uW), 2.4u 2.29 ps (+40 uW); with the tap wire
+     cut to 4 fF (as if redrawn) 2.08 ps. Iref 12.5 uA (every current x1.25) 2.28 ps.
+  3. the tap driver's current raised with the dC (LSB kept): inverter 2 at 10-12 fingers,
+     inverter 1 at 8-10, the dC 1.5-1.8u: 1.87-2.23 ps over 1-40, t1 123-137 ps at tt (166
+     before), +37 to +78 uW. Kept (below) with XMN1s 1.8u/0.18u and XMP2s 3.4u/0.15u (1.98 ps
+     over 1-60, 2.00 with the reset fix below, against 2.75; t1 135 ps at tt, 185 ps at ss_cold against 228).
+  Not kept: the dC on mid as a PMOS gate capacitor behind a strong second inverter (2.67 ps over
+  1-40: the mid node's slower ramp into the wider PMOS switch).
+- **The kept stage first failed the lsb bench at ss_hot: the slow line stuck high by tap 15.**
+  The tap driver's 250 uA held the tap up against the 0.7u reset NMOS while mid rose, so each
+  tap's reset edge took 312 ps a stage against the measured edge's 188 at ss_hot (scratch stage
+  deck, nominal): the pulse grew ~2.1 ns over 17 stages into the next conversion (t1_15 114 ps,
+  and a failed measure, in the span bench's lsb run at ss_hot, ss_cold and x_ss_lv_bcs). XMN2r
+  1.0u brought the growth to +58 ps a stage (the first design about +44).
+- **With XMN2r 1.0u the ramp at ss_hot lost two codes: 12 against 14.** `signoff sim
+  signoff/silvern.toml ramp --corner ss_hot` (extracted array): 143 arbiter-conversions
+  undecided, arbiters 10-15. Cause, read in the run's table: the fast taps' pulses grew from
+  1.95 ns at tap 1 to 2.75 ns at tap 15, so the arbiters' precharge window (both taps low) fell
+  to ~1.25 ns, and the 0.15u series precharge PMOS left the sense nodes at ~0.57 V, never armed
+  (the first design already lost 54 arbiter-conversions this way there). Scratch copies, the
+  same ramp at ss_hot: the arbiter's four precharge PMOS at 0.3u, 14 codes and 41 undecided;
+  with XMN2r 1.2u as well (+33 ps a stage), 15 codes and none undecided (capture margin over the
+  decided conversions -817 ps, the first design's -1656). Kept: XMN2r 1.2u and the precharge at
+  0.3u.
+- **Result, schematic stage bench (the cell as landed, dC 1.5u/0.43u):** 1.86 ps over seeds
+  1-30 (stage_sigma, met) and 2.15 ps over 1-130 (stage_sigma_130, met), `signoff sim
+  signoff/silvern.toml stage --samples 30` and `stage130 --samples 130`, tt; the planted width
+  slip on XMN1t gave 11.24 ps with XMN2r 1.0u (caught). The lines draw 512 uW against 424 (stage
+  bench, sample 1), against the row power_tt's budget: doc/sizing.md, "Stage mismatch, second
+  design".
+
 ## Arbiter offset sigma: three recorded attempts (row arbiter_offset_sigma, 1.0 ps)
 
 All in the arbiter bench (benches/arbiter.sp: stage-1 line pieces on d and ck, kit buffers on

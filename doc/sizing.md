@@ -172,6 +172,72 @@ still ~-0.5: a reference-current error moves the span. The lowest supply and hot
 were not run here, but the gate capacitor has no cap corner, so the cap-corner crossings should
 fold onto the locked corners (to be shown by the span bench with `--at vdd=...`).
 
+### Stage mismatch, second design (rows stage_sigma and stage_sigma_130)
+
+Why (doc/failures.md, "Stage mismatch over 130 seeds"): the first design's sigma(t1 - t2) was
+2.94 ps over 130 seeds, set by the switches: XMN1s's threshold over the slope of the tap on its
+gate, XMP2s's length (the kit's absolute 2 nm sigma of L). Each crossing of a switch threshold
+on a ramp costs
+
+    dt = sigma_Vt / (I / C_node)        and, for a switch-limited edge, dI/I from L over its share of t
+
+so the levers are the tap's slope (its driver's current over its capacitance), the NMOS
+switch's area, and the PMOS switch's length. Wider switches alone load the node that drives
+them as much as they gain (recorded attempts).
+
+Devices (cells/silvern_dstage.sp; the dC in cells/gen_vernier.py):
+
+| device | first design | second design | why |
+|---|---|---|---|
+| XMN1s | 1.8u / 0.13u | 1.8u / 0.18u | 1.38x area; this NMOS gives more current at 0.18u than at 0.13u near the trip |
+| XMN1t | 6 x 1u/0.4u, 150 uA | 10 x 1u/0.4u, 250 uA | mid falls faster: XMP2s's crossing shortens |
+| XMP2s | 2.7u / 0.13u | 3.4u / 0.15u | L error 1.4 % of current instead of 2.2 %; passes 250 uA |
+| XMP2t | 6 x 1u/0.26u, 150 uA | 10 x 1u/0.26u, 250 uA | the tap ramps faster past the next XMN1s's threshold |
+| XMN2r | 0.7u / 0.13u | 1.2u / 0.13u | outpulls the 250 uA tap driver while mid rises (reset): each tap's pulse grows less |
+| arbiter XPN1, XPN2, XPP1, XPP2 | 0.15u | 0.3u | precharge within the ~1.2 ns both taps stay low at the lines' end at ss_hot |
+| dC | 1u / 0.44u | 1.5u / 0.44u | LSB = dC V / I kept at ~18.5 ps with the larger current |
+
+Hand sums (tt; gate ~1.5 fF/um at 0.13u and ~1.9 fF/um at 0.18u including overlaps, drain
+~0.6 fF/um, wire from the extraction; the edge current at the trip ~0.75 of the mirror value,
+as the first design showed, so ~190 uA):
+
+    C_mid  = XMN1s drain 1.1 + XMP1r drain 0.6 + XMP2s gate 5.4 + XMN2r gate 1.8 + wire 3.9 = 12.8 fF
+    C_tap  = XMP2s drain 2.0 + XMN2r drain 0.7 + next XMN1s gate 3.4 + next XMP1r gate 1.6
+             + arbiter input 4.9 + wire 8.0 = 20.6 fF (fast tap); + dC ~8.6 fF in inversion (slow)
+    t2 ~ (12.8 + 20.6) fF x 0.6 V / 190 uA + t0 (~15 ps) = 120 ps; t1 - t2 = LSB ~18.5 ps (dC set by bench)
+    XMN1s: sigma_Vt = 3.9 mV um / sqrt(1.8 x 0.18 um2) = 6.9 mV over the tap slope 190 uA / 20 fF
+           = 9.5 mV/ps (fast tap), 7 mV/ps (slow): 0.7 / 1.0 ps
+    XMP2s: 2.2 / sqrt(3.4 x 0.15) = 3.1 mV over 190 uA / 12.5 fF = 15 mV/ps: 0.2 ps; its L error
+           1.4 % over its ~40 ps share: 0.6 ps
+    starve devices: 4 um2 (1.95 mV) and 2.6 um2 (1.4 mV) at ~0.3 V overdrive: ~1 % over ~50 ps: 0.5 ps
+    a stage: sqrt(0.85^2 + 0.2^2 + 0.6^2 + 0.5^2) ~ 1.2 ps; t1 - t2: x sqrt(2), with the bias and
+           arbiters' ~0.5 ps: ~1.8 ps (first design by the same sums ~2.4 ps)
+    line power: 34 x (12.8 + 20.6) fF + 16 x 8.6 fF = 1.27 pF a conversion x 0.36 uW/fF = 460 uW
+           (first design's sum ~345 uW), plus the reset devices' fight
+
+Simulated (schematic stage bench, tt, the drawn taps' 8.3 / 8.0 fF as capacitors, the cell as
+landed): `signoff sim signoff/silvern.toml stage --corner tt --samples 30` 1.86 ps (first design
+2.45); `signoff sim signoff/silvern.toml stage130 --corner tt --samples 130` 2.15 ps (first
+design 2.94); t1 / t2 of stage 8 142.1 / 124.2 ps and line power 511.6 uW (sample 1; the lines
+alone, 20 stages scaled to 34; first design 424 uW).
+On the extracted array (`signoff sim signoff/silvern.toml span --corner tt,ss_hot,x_ss_lv_bcs,ff_cold -j 4`,
+the dC 1.5u/0.43u; the first design's full run beside it):
+
+| corner | LSB ps | span LSB | first design: LSB / span |
+|---|---|---|---|
+| tt | 18.21 | 17.36 | 18.30 / 17.28 |
+| ss_hot | 24.54 | 14.65 | 23.34 / 15.41 |
+| x_ss_lv_bcs | 23.59 | 14.70 | 23.06 / 15.04 |
+| ff_cold | 15.21 | 22.03 | 16.26 / 20.60 |
+
+With the dC at 1.5u/0.44u the same bench at all six corners gave t1 / t2 129.8 / 111.2 ps at tt
+(first design 153.5 / 135.2), 178.3 / 154.4 at ss_cold (213.0 / 190.0), 98.8 / 83.3 at
+ff_cold, and iref_exponent -0.24 to -0.46 (first design -0.37 to -0.63). The stage is faster
+(t2 at ss_cold 154 ps: the plan's 170 ps budget is met) and the span's margin at the slow
+corners is smaller (14.65 against 15.0-15.4, with the tt span moved up to 17.36 for it); the
+larger current leaves the switches still more in charge at the trip, so iref_exponent falls
+further from its row. The full sign-off run's figures are in the README.
+
 ### Earlier attempts (cause, fix)
 
 - Separate one-finger diode replicas per line (first attempt): sigma(t1 - t2) 96 ps, since a

@@ -31,6 +31,7 @@ def environment():
     """The corner as signoff gives it to a command bench: header, netlist, folder, temperature."""
     try:
         return {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+                "corner": os.environ["SIGNOFF_CORNER"],
                 "netlist": os.environ["SIGNOFF_NETLIST"], "temp": float(os.environ["SIGNOFF_TEMP"]),
                 "vdd": float(os.environ["SIGNOFF_VDD"]),
                 "kit": Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}

@@ -3,7 +3,8 @@
 
 Runs ORFS ($FLOW_HOME, default /opt/orfs/flow, where this machine has it; PATH default
 /usr/local/bin:/usr/bin:/bin, for openroad, yosys and make) on flow/config.mk with
-2 threads into build/flow (emptied first), then times the routed design one corner a session
+2 threads into build/flow (emptied first; `--out DIR` for another folder, as the ramp bench
+does for the routed netlist whose power it simulates), then times the routed design one corner a session
 (flow/sta.tcl: slow and fast with their own therm arrivals, typ for power and area), and prints:
   route_violations   detailed-route violations (the router's final count)
   slack_slow_ns      worst setup or hold slack at slow_1p08V_125C, 5 % derate
@@ -63,7 +64,7 @@ def space_free(root):
     """A folder whose path make and the flow's scripts can take: make splits a path at a space
     (its include and its word lists) and the flow's scripts resolve symlinks, so when the
     project's path holds a space the flow runs on copies of flow/ and rtl/ in a temporary
-    folder, and its outputs are copied to build/flow afterwards."""
+    folder."""
     if not re.search(r"\s", str(root)):
         return root
     base = Path(tempfile.mkdtemp(prefix="silvern-flow-"))
@@ -74,11 +75,20 @@ def space_free(root):
     return base
 
 
-def main():
+def main(argv):
     global FLOW_DIR, WORK
+    if argv[:1] == ["--out"] and len(argv) == 2:
+        out = Path(argv[1]).resolve()
+    elif not argv:
+        out = ROOT / "build" / "flow"
+    else:
+        fail("usage: python3 flow/run.py [--out DIR]")
     base = space_free(ROOT)
-    FLOW_DIR, WORK = base / "flow", base / "build" / "flow"
-    shutil.rmtree(ROOT / "build" / "flow", ignore_errors=True)
+    FLOW_DIR = base / "flow"
+    # make splits a path at a space: with one in the output folder's path, the flow works in a
+    # temporary folder and its outputs are copied there afterwards
+    WORK = Path(tempfile.mkdtemp(prefix="silvern-flow-work-")) / "flow" if re.search(r"\s", str(out)) else out
+    shutil.rmtree(out, ignore_errors=True)
     # A bare environment has no PATH: the machine's tools sit in /usr/local/bin and /usr/bin.
     os.environ.setdefault("PATH", "/usr/local/bin:/usr/bin:/bin")
     if not (FLOW_HOME / "Makefile").is_file():
@@ -141,9 +151,9 @@ def main():
     print(f"encoder_power_uw = {figure(text, 'power_uw', log):.3f}")
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
-    if base != ROOT:
-        shutil.copytree(WORK, ROOT / "build" / "flow", symlinks=True)
+    if WORK != out:
+        shutil.copytree(WORK, out, symlinks=True)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -28,6 +28,10 @@ export PLACE_DENSITY    = 0.60
 # the root;
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# the tree's buffers from the two smallest (19 sinks need no more): the platform's default gave
+# five sg13g2_buf_4, whose switching drew ~20 uW more of the encoder's power on the slice's
+# near-Nyquist sine (scratch runs of the routed encoder on transistors, tt; timing unchanged)
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 # tracks on the cells' grid (0.48 in x, 0.42 in y on Metal1-5) and a 0.3 layer adjustment;
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -728,3 +728,37 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   in a temporary folder when the project's path holds a space, and copies the outputs to
   build/flow; from a clone in such a folder under an empty environment, `signoff sim
   signoff/silvern.toml flow` gave the same figures (route violations 0, slack -1.6769 / 0.2139 ns).
+
+## Supply power with the encoder counted (row power_tt)
+
+- **The slice draws 1.454 mW at tt on a near-Nyquist sine once the encoder is counted.** The
+  ramp bench metered only the analog supplies (the encoder runs there through d_cosim, which
+  draws nothing): 0.808 mW with the first stage design. With the routed encoder on transistors
+  and the slice's own thermometer sequences (`signoff sim signoff/silvern.toml ramp --corner
+  tt`, the second stage design): the analog supplies 0.890 / 0.951 mW (ramp / sine), the encoder
+  250 / 497 uW, the q buffers driving it 1.2 / 22.6 uW; the whole slice 1.141 / 1.454 mW.
+- **Where the encoder's power goes** (scratch runs of the same routed netlist on transistors,
+  tt, each cell group on its own meter, the sine's codes as 40 ps-edge thermometer steps): with
+  no data moving 224 uW, of it the clock network 130 uW (five sg13g2_buf_4 and one sg13g2_inv_1
+  cloned in front of each of the 19 flip-flops by the flow's repair_clock_inverters, for the
+  falling-edge capture) and the flip-flops 94 uW; on the sine 520 uW: flip-flops 205, clock
+  130, the ones count 186.
+- **Attempts on the encoder (the same scratch set-up, the sine):**
+  1. the tree's buffers from sg13g2_buf_1 and sg13g2_buf_2 (flow/config.mk): 501 uW against
+     520, slack and route unchanged (slow setup -1.63 ns, fast hold +0.213 ns, 0 violations):
+     kept. Rising-edge flip-flops behind one kit inverter in the top (no clone a flip-flop) as
+     well: 499 uW (164 uW with no data, against 224): not kept, for 2 uW more it needs the top,
+     the co-simulation, the constraints and the ramp's capture edge changed.
+  2. the ones count written as a balanced tree (five groups of three, then pairs): the same
+     netlist after synthesis (Yosys and ABC restructure it), 499 uW; a denser floorplan (60 %
+     instead of 30 %, less wire): the platform's power grid does not fit (PDN-0185).
+  3. no code register (the code straight from the count of the captured thermometer): 573 uW,
+     worse: the count's glitches reach the outputs and their loads.
+- **Analysis.** The encoder's floor in this flow is ~500 uW on the sine: 19 flip-flops at
+  ~33 fJ a clock edge pair and ~46 fJ a data toggle (the Liberty and the runs above), and a
+  ones count that every thermometer change ripples through. With the analog supplies at
+  0.951 mW on the sine, the row needs both parts near halved: the lines' tap wire (~100 uW at
+  8.3 fF a tap), the VTC's always-on sinks (~170 uW, steered into a dummy drain outside the
+  conversion, review item R5) and the encoder's thermometer register are the levers left; none
+  was tried. The row stands unmet in signoff/pending with its figure.
+

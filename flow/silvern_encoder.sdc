@@ -19,15 +19,18 @@ set_timing_derate -late 1.05
 # conversion starts at a clk fall, and its therm is captured at the next clk fall, 4.0 ns later,
 # while the next conversion starts. Arrivals are the slice's measured decision window, at the
 # encoder's pins, after the clk fall that starts a conversion (benches/slice.py ramp:
-# decide_first_ps, decide_last_ps; extracted array, other blocks schematic; the last full
-# sign-off run, signoff/pending capture_margin and hold_margin rows):
+# decide_first_ps, decide_last_ps; extracted array, other blocks schematic; the full sign-off
+# run of the first stage design; this circuit's, the second stage design's, are not taken
+# here: its last decision at ss_hot is 4911 ps, and its first at ff_cold 1012.5 ps, 44 ps
+# earlier than the fast window below):
 #                 decide_first_ps   decide_last_ps
 #   tt                 1315             3826
 #   ff_cold            1056.6           2894
 #   ss_cold            1775             4739
 #   ss_hot             1880             5656
-# At ss_cold and ss_hot arbiters stay undecided before the capture edge (54 / 194 of them), and
-# decide_last there is over the decided conversions only: the true last arrival is later still.
+# In that run, at ss_cold and ss_hot arbiters stayed undecided before the capture edge
+# (54 / 194 of them), and decide_last there is over the decided conversions only: the true last
+# arrival is later still.
 # The analog slice misses its capture margin at the slow corner; that is an open item, and the
 # slow setup slack below is negative because of it.
 #

@@ -14,10 +14,11 @@ array simulates its extracted netlist (capacitance only); the clock buffer, bias
 still schematics. The Vernier lines run at one current from one bias diode, and each slow tap
 carries a small kit NMOS used as a gate capacitor (dC), which takes charge only above its
 threshold, as the next stage's switching does: the LSB is a capacitance difference over a
-mirrored current, and it tracks the VTC gain closely enough that the span holds 15.0-20.6 LSB
+mirrored current, and it tracks the VTC gain closely enough that the span holds 14.7-22.0 LSB
 at every corner. The slice converts at tt, ff_cold and ss -20 C 1.32 V; at ss with 1.08 V the
-lines are too slow for the 2 ns conversion phase, arbiters are left undecided at the capture
-edge and 12-14 codes appear (see the table and `signoff/pending`).
+lines are too slow for the 2 ns conversion phase, the last decisions come after the capture
+edge (ss_hot) or arbiters are left undecided at it (ss_cold, x_ss_lv_bcs), and 13-15 codes
+appear (see the table and `signoff/pending`).
 
 ## Block diagram
 
@@ -61,43 +62,48 @@ its own for the start-up time yet, so no figure of its own is given here.
 ## Results
 
 From the full `signoff run signoff/silvern.toml` of this circuit (the run that set
-`signoff/pending`; the CI run of the landing gave the same figures), at the corner in the column.
+`signoff/pending`), at the corner in the column.
 "Extracted" rows simulate the drawn Vernier array's extracted netlist (Magic, capacitance only)
 with the clock buffer, bias and VTC as schematics; "schematic" rows simulate block benches on
-schematics (the stage, arbiter and jitter benches carry the drawn taps' extracted wire as 8.4 /
-8.1 fF capacitors). x_ss_lv_bcs (ss, -20 C, 1.08 V, fast passives) and x_ss_hv_wcs (ss, -20 C,
+schematics (the stage, arbiter and jitter benches carry the drawn taps' extracted wire as 8.3 /
+8.0 fF capacitors). x_ss_lv_bcs (ss, -20 C, 1.08 V, fast passives) and x_ss_hv_wcs (ss, -20 C,
 1.32 V, slow passives) are the project's crossing corners (doc/crossings.md). Bold: a locked row
 met.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold | x_ss_lv_bcs | x_ss_hv_wcs | netlist |
 |---|---|---|---|---|---|---|---|---|
-| codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | **14** | 12 | **16** | 12 | **16** | extracted |
+| codes from the 32-step ramp (ramp) | 16 at tt, 14 at all | **16** | **15** | **14** | **16** | 13 | **16** | extracted |
 | reversals (ramp) | 0 | **0** | **0** | **0** | **0** | **0** | **0** | extracted |
-| supply power, mW (ramp) | 1.0 at tt | **0.808** | 0.646 | 0.616 | 0.983 | 0.615 | 0.932 | extracted |
-| capture / hold margin, ps (ramp, every decision) | 150 (project) | 174 / 1315 | undecided | undecided | 1106 / 1057 | undecided | 371 / 1231 | extracted |
-| last decision after the clk fall, ps (ramp) | | 3826 | 5656 | 4739 | 2894 | 4867 | 3629 | extracted |
-| wrong codes (swing) | 0 (project) | 0 | 2 | 1 | 0 | 1 | 0 | extracted |
-| TDC LSB, ps (lsb) | 12 to 30 | **18.30** | **23.34** | **23.04** | **16.26** | **23.06** | **17.82** | extracted |
-| t1 / t2 means, ps (lsb) | | 153.5 / 135.2 | 210.0 / 186.6 | 213.0 / 190.0 | 122.3 / 106.1 | 213.1 / 190.0 | 156.7 / 138.9 | extracted |
-| iref exponent (lsb) | -1.1 to -0.9 (project) | -0.53 | -0.37 | -0.45 | -0.63 | -0.45 | -0.57 | extracted |
+| supply power of the whole slice, encoder included, mW (ramp: the near-Nyquist sine / the 32-step ramp) | 1.0 at tt | 1.435 / 1.122: not met (`signoff/pending`, power_tt) | | | | | | extracted |
+| analog supply power on the ramp, mW (ramp) | | 0.890 | 0.718 | 0.687 | 1.087 | 0.686 | 1.030 | extracted |
+| capture / hold margin, ps (ramp, every decision) | 150 (project) | 654 / 1268 | -911 / 1836 | undecided | 1484 / 1013 | undecided | 760 / 1169 | extracted |
+| last decision after the clk fall, ps (ramp) | | 3346 | 4911 | 4379 | 2516 | 4669 | 3240 | extracted |
+| wrong codes (swing) | 0 (project) | 0 | 3 | 1 | 0 | 0 | 0 | extracted |
+| TDC LSB, ps (lsb) | 12 to 30 | **18.21** | **24.54** | **23.58** | **15.21** | **23.59** | **17.32** | extracted |
+| t1 / t2 means, ps (lsb) | | 132.4 / 114.2 | 186.7 / 162.2 | 181.9 / 158.3 | 101.0 / 85.8 | 181.9 / 158.3 | 130.1 / 112.8 | extracted |
+| iref exponent (lsb) | -1.1 to -0.9 (project) | -0.36 | -0.23 | -0.29 | -0.47 | -0.29 | -0.41 | extracted |
 | VTC gain, ps/mV (span) | | 0.791 | 0.899 | 0.908 | 0.837 | 0.867 | 0.853 | schematic |
-| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 17.28 | 15.41 | 15.76 | 20.60 | 15.04 | 19.14 | extracted |
-| DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.104** | | | | | | extracted |
-| clk fall to start edge, ps (vtc) | | 736 | 1010 | 962 | 650 | 942 | 694 | schematic |
-| detector delay, ps (vtc) | 150 (project) | 236 | 326 | 296 | 234 | 300 | 254 | schematic |
+| span, LSB (span) | 14 to 24; 16.3-17.7 at tt (project) | 17.36 | 14.65 | 15.40 | 22.03 | 14.70 | 19.70 | extracted |
+| DNL, LSB (dnl, 2 ps sweep) | 0.5 at tt | **0.127** | | | | | | extracted |
+| clk fall to start edge, ps (vtc) | | 737 | 1011 | 963 | 651 | 943 | 695 | schematic |
+| detector delay, ps (vtc) | 150 (project) | 237 | 327 | 297 | 235 | 301 | 254 | schematic |
 | stress, V (vtc) | 1.32 (project) | 1.268 | 1.146 | 1.175 | 1.388 | 1.176 | 1.398 | schematic |
 
-"Undecided": some arbiters had not decided when the capture edge came (54 / 194 / 195
-arbiter-conversions at ss_hot / ss_cold / x_ss_lv_bcs), so neither margin has a value; over the
-decided conversions at ss_hot the capture margin is -1656 ps. The stress figure reads every
+"Undecided": some arbiters had not decided when the capture edge came (93 / 97
+arbiter-conversions at ss_cold / x_ss_lv_bcs), so neither margin has a value; over the decided
+conversions the capture margin there is -379 / -669 ps. At ss_hot every arbiter decides, the
+last at the encoder's pins 911 ps after the capture edge. The stress figure reads every
 terminal pair of the VTC's switch, steering and cascode devices and the gates on smp, smp_b and
-smpd against both rails; at 1.32 V it is the logic edges' overshoot past the rails. Power by
-block at tt (ramp, each block on its own meter): clock buffer 52.3 uW, bias 28.6, VTC 212.7,
-Vernier array 501.3 (lines and arbiters), q buffers 0.7, Iref 12 uW.
+smpd against both rails; at 1.32 V it is the logic edges' overshoot past the rails.
 
-Mismatch rows (30 fixed-seed samples, tt, schematic): stage t1 - t2 sigma **2.45 ps** (limit
-2.5, met); VTC offset sigma **9.73 mV** (limit 10, met); arbiter offset sigma 4.64 ps, mean
-+7.5 ps (project row 1.0, missed). Jitter (stretch, an estimate from .noise): 27.2 ps, unmet.
+Analog power by block at tt (ramp, each block on its own meter): clock buffer 52.3 uW, bias 28.5,
+VTC 213.3, Vernier array 583.3 (lines and arbiters), q buffers 0.7, Iref 12 uW; the encoder's
+power is in its section below.
+
+Mismatch rows (fixed-seed samples, tt, schematic): stage t1 - t2 sigma **1.86 ps** over 30
+samples (limit 2.5, met) and 2.15 ps over 130 (project row stage_sigma_130, 2.5, met); VTC
+offset sigma **9.74 mV** (limit 10, met); arbiter offset sigma 3.68 ps, mean +7.5 ps (project
+row 1.0, missed). Jitter (stretch, an estimate from .noise): 23.7 ps, unmet.
 What is not met or not built is in `signoff/pending` with its figure and reason.
 
 ## Layout (the Vernier array)
@@ -106,48 +112,55 @@ What is not met or not built is in `signoff/pending` with its figure and reason.
 cells' schematics), 17 columns of one unit (slow stage with its gate capacitor, arbiter, fast
 stage mirrored), and writes `build/gds/silvern_vernier.gds` (`make layout`; not committed).
 `signoff/silvern_vernier.toml` (kind analog) runs the kit's KLayout DRC, Magic/netgen LVS and
-extraction, and holds the LSB on the extracted array (the same CI run: SIGNOFF PASS):
+extraction, and holds the LSB on the extracted array (its full `signoff run` on this circuit:
+SIGNOFF PASS):
 
 | figure | value | source |
 |---|---|---|
-| size, area | 296.41 x 33.13 um, 9820.1 um2 (`silvern_vernier.area_um2`) | drawn |
+| size, area | 299.58 x 34.53 um, 10344.5 um2 (`silvern_vernier.area_um2`) | drawn |
 | devices | 572 (34 stages x 6, 16 arbiters x 22, 16 gate capacitors) | LVS |
 | DRC errors (kit deck) / LVS | 0 / match | drawn |
-| wiring capacitance, all nets | 1176.8 fF (`silvern_vernier.wiring_fF`) | extracted |
-| wire on each tap, slow / fast | 8.4 / 8.1 fF | extracted |
-| LSB tt / ss_hot / ss_cold / ff_cold | 18.30 / 23.35 / 23.05 / 16.25 ps (row 12 to 30, met) | extracted |
+| wiring capacitance, all nets | 1351.3 fF (`silvern_vernier.wiring_fF`) | extracted |
+| wire on each tap, slow / fast | 8.3 / 8.0 fF | extracted |
+| LSB tt / ss_hot / ss_cold / ff_cold | 18.22 / 24.53 / 23.57 / 15.21 ps (row 12 to 30, met) | extracted |
 | LU.b: farthest N+ from a substrate tie | 6.68 um (project row 12, kit rule 20) | rules bench |
 | spaces beside wide Metal1-5 lines below the rule | 0 (project row 0) | rules bench |
 | planted fault array_taps_exchanged (taps led to the wrong arbiter inputs) | caught by LVS | faults |
 
 ![the drawn Vernier array](doc/vernier_array.png)
 
-CI wall time: 2131 s (35.5 min, 242 CPU-min on 8 cores) for that run, against the plan's 30 min
-(signoff/pending, ci_time); the longest single runs are the ramp's segments at the slow
-corners on the extracted array (~15 min each at x_ss_lv_bcs and ss_cold).
+CI wall time: 4477 s (74.6 min) for the CI run of the last landing (commit bdfcb2d), against the
+plan's 30 min (signoff/pending, ci_time). In the full sign-off run above the longest bench run
+was the ramp at tt (37 min: the ramp, the near-Nyquist sine, the encoder's flow and the routed
+encoder on transistors), then the ramp at each other corner (18-19 min) and the dnl (18 min).
 
 ## The encoder's flow
 
 `flow/run.py` (`make flow`; the bench `flow` of `signoff/silvern.toml`) takes
 `rtl/silvern_encoder.sv` with CAPTURE_NEGEDGE = 1 through the stock OpenROAD flow on
 sg13g2_stdcell (`flow/config.mk`, `flow/silvern_encoder.sdc`: clk 4 ns, therm arrivals from the
-slice's measured decision window), CORNERS slow fast, 2 threads, into `build/flow` (not
-committed), then times the routed design with the flow's extracted SPEF one corner a session
-(`flow/sta.tcl`, 5 % derate). From `signoff sim signoff/silvern.toml flow` on this commit:
+first stage design's measured decision window), CORNERS slow fast, 2 threads, into `build/flow`
+(not committed), then times the routed design with the flow's extracted SPEF one corner a session
+(`flow/sta.tcl`, 5 % derate). From the bench `flow` in the full sign-off run of this circuit:
 
 | figure | value | limit |
 |---|---|---|
 | detailed-route violations | **0** | 0 |
-| worst slack, slow_1p08V_125C (setup, therm[13] at 5.656 ns, ss_hot's last decision) | -1.677 ns | 0 |
-| worst slack, fast_1p32V_m40C (hold, therm_q to code[0]) | **0.214 ns** | 0 |
-| setup slack of the ones count, register to register, slow | 0.88 ns | |
-| cell area (fill excluded) / die | 2108.3 / 12435.6 um2 | |
-| power at typ_1p20V_25C, OpenSTA's default activity (inputs 0.1 a period) | 534.5 uW | |
-| flow time (ORFS and three timing sessions, 2 threads; four runs) | 56-75 s wall, 56-72 s CPU | |
+| worst slack, slow_1p08V_125C (setup, therm[13] at 5.656 ns, the first stage design's last decision at ss_hot) | -1.630 ns | 0 |
+| worst slack, fast_1p32V_m40C (hold, therm_q to code[0]) | **0.213 ns** | 0 |
+| setup slack of the ones count, register to register, slow (an OpenSTA session on that run's routed design) | 0.88 ns | |
+| cell area (fill excluded) / die | 2081.1 / 12435.6 um2 | |
+| power at typ_1p20V_25C, OpenSTA's default activity (inputs 0.1 a period) | 512.0 uW | |
+| flow time (ORFS and three timing sessions, 2 threads; the machine loaded by the other benches) | 111 s wall, 68 s CPU | |
 
 The slow slack is the analog's late decisions (signoff/pending, slack_slow and
-capture_margin), not the logic. The encoder's power is the flow's estimate, not simulated: the
-ramp's supply power does not include it.
+capture_margin), not the logic. The power in the table is OpenSTA's estimate; the ramp bench
+runs the routed encoder on transistors at tt with each run's own thermometer sequence
+(`benches/encoder_power.py`): 478 uW on the near-Nyquist full-scale sine (15/32 of the sample
+rate) and 231 uW on the 32-step ramp, and the q buffers driving it 22.6 / 1.2 uW. With the
+analog's 0.951 / 0.890 mW the whole slice draws 1.435 mW at tt on the sine and 1.122 mW on the
+ramp (ramp bench, extracted array, full sign-off run), against 1.0 mW: the row power_tt is not
+met, and `signoff/pending` carries it.
 
 ![the routed encoder](doc/encoder_layout.png)
 

@@ -760,5 +760,7 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   0.951 mW on the sine, the row needs both parts near halved: the lines' tap wire (~100 uW at
   8.3 fF a tap), the VTC's always-on sinks (~170 uW, steered into a dummy drain outside the
   conversion, review item R5) and the encoder's thermometer register are the levers left; none
-  was tried. The row stands unmet in signoff/pending with its figure.
+  was tried. The row stands unmet in signoff/pending with its figure: 1.435 mW on the sine
+  and 1.122 mW on the ramp in the full sign-off run of this circuit, with the tree's buffers of
+  attempt 1 (encoder 478 / 231 uW).
 

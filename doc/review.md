@@ -3,38 +3,39 @@
 The project's one table of the plan's review items (R1 to R26) and of the two cases found by a
 second reading of the plan, each with its test or run and its status: met, missed (with the
 figure), or not built. "Full run" is the `signoff run signoff/silvern.toml` of the circuit with
-the drawn array, the gate-capacitor dC and the fourth VTC pass (the run that set
+the drawn array, the gate-capacitor dC, the fourth VTC pass and the second stage design (tap
+driver at 250 uA; the run that set
 `signoff/pending`; CI runs the same circuit): rows marked extracted simulate the drawn array's extracted netlist with the other
 blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block benches.
 
 | id | failing case (short) | test or run | status (figure, run) |
 |---|---|---|---|
-| R1 | VTC gain counting only the MIM | vtc: gain_ps_per_mv, c_node_ff; ramp: vin_code15_v | met: gain 0.791 ps/mV at tt (vtc, full run; the node's MIM 2.05u since the held well); code 15 from 0.987 V at tt (ramp, extracted) |
-| R2 | span below 14 codes at a corner | span bench at every corner (row span_lsb); ramp codes_all | span met: 17.28 / 15.41 / 15.76 / 20.60 LSB at tt / ss_hot / ss_cold / ff_cold, 15.04 and 19.14 at the two crossing corners (span, extracted, full run); codes_all missed at ss, 1.08 V (12-14 codes), lost to timing (R8), not to the span |
-| R3 | LSB not tracking Iref | lsb: iref_exponent (row iref_exponent) | missed: iref_exponent -0.37 to -0.63 over the six corners (lsb, extracted, full run); three recorded attempts (doc/failures.md) |
+| R1 | VTC gain counting only the MIM | vtc: gain_ps_per_mv, c_node_ff; ramp: vin_code15_v | met: gain 0.791 ps/mV at tt (vtc, full run; the node's MIM 2.05u since the held well); code 15 from 0.974 V at tt (ramp, extracted, full run) |
+| R2 | span below 14 codes at a corner | span bench at every corner (row span_lsb); ramp codes_all | span met: 17.36 / 14.65 / 15.40 / 22.03 LSB at tt / ss_hot / ss_cold / ff_cold, 14.70 and 19.70 at the two crossing corners (span, extracted, full run); codes_all met at ss_hot (15) and ss_cold (14), missed at x_ss_lv_bcs (13 codes), lost to timing (R8), not to the span |
+| R3 | LSB not tracking Iref | lsb: iref_exponent (row iref_exponent) | missed: iref_exponent -0.23 to -0.47 over the six corners (lsb, extracted, full run); three recorded attempts (doc/failures.md) |
 | R4 | nodes ending low at ss_cold | vtc: err_ref_mv, err_in_mv at 4 inputs | missed by 0.14 mV: -1.77 / -2.14 mV (reference / input) at ss_cold with the sampled well (vtc, full run; the third pass's well on the source met it at -1.71 / -1.82 but coupled a moving input onto the node) |
-| R5 | sink kick on vbn_vtc | vtc: vbn_kick_mv, nref_start_v | missed: kick 4.0 mV at tt against 2 (vtc); nref_start 0.597 V, within 10 mV: met |
-| R6 | weak-PMOS detector edge and trip | vtc: trip_v, headroom_mv, det_delay_ps; offset: det_skew_ps | trip 0.43-0.50 V, headroom >= 100.4 mV (at its budget at ss_cold): met (vtc, third VTC pass); detector delay: see R17 |
-| R7 | line ends loaded unlike the interior | lsb: end_dev_t1_pct, end_dev_t2_pct | missed (5 % budget): end stages 5-13 % off the interior (lsb end_dev, extracted); stage 1's input carries no dC (R24) |
-| R8 | capture into the encoder never checked | ramp margins from every arbiter's decision; each q drives a kit buffer | met at tt, ff_cold and x_ss_hv_wcs (174 / 1106 / 371 ps capture, ramp, extracted, full run); at ss_hot, ss_cold and x_ss_lv_bcs arbiters stay undecided at the capture edge (54-195 arbiter-conversions): missed; where the time goes at ss_cold in doc/failures.md |
+| R5 | sink kick on vbn_vtc | vtc: vbn_kick_mv, nref_start_v | missed: kick 4.16 mV at tt against 2 (vtc, full run); nref_start 0.610 V at tt, 10.6-17.1 mV above the sampled node over the corners (nref_start_v less the sampled node, 0.6 V plus err_ref_mv; vtc, full run) against 10 mV: missed |
+| R6 | weak-PMOS detector edge and trip | vtc: trip_v, headroom_mv, det_delay_ps; offset: det_skew_ps | trip 0.43-0.51 V, headroom >= 104.6 mV (x_ss_hv_wcs): met (vtc, full run); detector delay: see R17 |
+| R7 | line ends loaded unlike the interior | lsb: end_dev_t1_pct, end_dev_t2_pct | missed (5 % budget): end stages 4.6-11.7 % off the interior (lsb end_dev, extracted, full run); stage 1's input carries no dC (R24) |
+| R8 | capture into the encoder never checked | ramp margins from every arbiter's decision; each q drives a kit buffer | met at tt, ff_cold and x_ss_hv_wcs (654 / 1484 / 760 ps capture, ramp, extracted, full run); missed at ss_hot (every arbiter decides, the last 911 ps after the capture edge) and at ss_cold and x_ss_lv_bcs, where arbiters stay undecided at the capture edge (93 / 97 arbiter-conversions); where the time goes at ss_cold in doc/failures.md |
 | R9 | model missing arbiter offset, D loading | lsb launch >= 16 x 27 ps; arbiter bench; model bench | arbiter bench built (offset_ps, resolve_ps); the model is not built |
-| R10 | CI time | dnl and slice benches as command benches of <= 4 single-thread runs; sec_per_conversion in every log | built; seconds per conversion in every slice and dnl log (32-39 s a conversion on the extracted array); the CI wall time in the landing's note |
+| R10 | CI time | dnl and slice benches as command benches of <= 4 single-thread runs; sec_per_conversion in every log | built; seconds per conversion in every slice and dnl log (48-53 s a conversion on the extracted array in the full run, the machine loaded); the CI wall time in the landing's note |
 | R11 | crossings never run | doc/crossings.md (`make crossings`) | run once (doc/crossings.md): span at eight crossings; vtc, lsb and ramp at ff 85 C 1.08 V (every row met but iref_exponent and det_delay, as everywhere); ss -20 C 1.32 V is a project corner |
 | R12 | a VTC-gain slip failing no row | model's fitted span and gain; planted model fault | not built (no model yet); the ramp prints vin_code15_v |
 | R13 | starve devices in triode: LSB like logic | lsb: iref_exponent; lsb at every corner; span | the LSB now tracks the VTC gain through the gate-capacitor dC (span met everywhere, R2); the starve devices stay in triode at the trip and iref_exponent is missed (R3) |
-| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 4.64 ps over 30 samples, mean +7.5 ps (arbiter, tt, schematic with the drawn taps' wire as capacitors; 3.06 ps before the wire entered the bench); three recorded attempts with a split by device group (doc/failures.md) |
-| R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 2.45 ps against 2.5 (stage, tt, 30 samples, full run, with the drawn taps' wire); the plan's 1.5 ps missed |
+| R14 | arbiter offset 6.19 ps | arbiter bench, 30 samples (row arbiter_offset_sigma) | missed: 3.68 ps over 30 samples, mean +7.5 ps (arbiter, tt, full run, schematic with the drawn taps' wire as capacitors; 3.06 ps before the wire entered the bench); three recorded attempts with a split by device group (doc/failures.md) |
+| R15 | stage sigma 3.20 ps | stage bench, 30 samples (row stage_sigma) | met: 1.86 ps over 30 samples, 2.15 over 130 (row stage_sigma_130) against 2.5 (stage, tt, full run, drawn taps' wire); the first design's 2.94 over 130 mended by a 250 uA tap driver, longer switches; plan's 1.5 missed |
 | R16 | bootstrap cascode at ~1.6 V | vtc: stress_v (row stress_v) | bootstrap removed; stress_v with the list widened to the gates on smp, smp_b and smpd: 1.388 V at ff_cold and 1.398 V at x_ss_hv_wcs (missed: the logic edges' Miller kick past the rails); the switch, steering and cascode pairs alone 1.3106 V at x_ss_hv_wcs (vtc, full run and fourth VTC pass) |
-| R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 234-326 ps over the six corners (vtc, full run); a tracking clamp bias gave 196.5 ps at tt and was not kept (doc/failures.md) |
-| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 0 at tt, ff_cold and x_ss_hv_wcs with the sampled-well VTC (was 3, 0 and 3: the input's well coupled its steps onto the node), 2 at ss_hot and 1 at ss_cold and x_ss_lv_bcs from undecided arbiters (swing, extracted, full run): missed |
-| R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | met: 0.808 mW at tt (ramp, extracted, full run; target 0.75 missed), hand sum in doc/sizing.md |
-| R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 27.2 ps at tt (jitter, estimate) |
+| R17 | detector delay 365 ps | vtc: det_delay_ps (row det_delay) | missed: 235-327 ps over the six corners (vtc, full run); a tracking clamp bias gave 196.5 ps at tt and was not kept (doc/failures.md) |
+| R18 | margins on q flips only | ramp: margins from every sense node; swing: wrong_codes | built; wrong_codes 0 at tt, ff_cold, x_ss_lv_bcs and x_ss_hv_wcs with the sampled-well VTC (was 3 at tt and x_ss_hv_wcs: the input's well coupled its steps onto the node), 3 at ss_hot (decisions after the capture edge) and 1 at ss_cold (undecided arbiters) (swing, extracted, full run): missed |
+| R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | missed: the whole slice, encoder included, 1.435 mW at tt on the near-Nyquist sine, 1.122 on the ramp, against 1.0 (ramp, extracted, full run); three recorded attempts (doc/failures.md); hand sum in doc/sizing.md |
+| R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 23.7 ps at tt (jitter, estimate, full run) |
 | R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run (doc/crossings.md): span 14.99-19.04 at the eight crossings; S(1.32 V)/S(1.08 V) 1.23 (ss) and 1.03 (ff), met; the lowest- and highest-span crossings are project corners |
-| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 2131 s (35.5 min) on a clean clone against 30 before this landing (the landing's CI time in signoff/pending, ci_time); a conversion's cost measured (doc/sizing.md, "CI time of the slice benches"): device evaluation is 82 % of it and the extraction splits each multi-finger device into its fingers (912 devices against 572) |
-| R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 153 ps at tt on the extracted array (110 budget) missed; sigma met at 2.45; lines within the power row |
-| R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp, extracted) |
-| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 309-341 ps at tt over 30 samples (arbiter, schematic with the drawn taps' wire; 306 ps before it); pin load 4.8 fF counted in C_L |
-| R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | met: span 17.28 at tt (span, extracted, full run); the sndr bench is not built |
+| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 4477 s (74.6 min) for the last landing (commit bdfcb2d) against 30 (signoff/pending, ci_time); a conversion's cost measured (doc/sizing.md, "CI time of the slice benches"): device evaluation is 82 % of it and the extraction splits each multi-finger device into its fingers (912 devices against 572) |
+| R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 132 ps at tt on the extracted array (110 budget) missed (lsb, full run); sigma met at 1.86 ps; the Vernier array's 583 uW at tt is within a power row that is missed (R19) |
+| R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp, extracted, full run) |
+| R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 289-317 ps at tt over 30 samples (arbiter, full run, schematic with the drawn taps' wire); pin load 4.8 fF counted in C_L |
+| R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | met: span 17.36 at tt (span, extracted, full run); the sndr bench is not built |
 | case A | arbiter offset measured nowhere | arbiter bench, project row arbiter_offset_sigma (1 ps sigma, 30 samples) | missed (R14) |
 | case B | passives paired with transistors one way | crossings with passives swapped | run (doc/crossings.md): with the gate-capacitor dC the LSB no longer follows the passive corner (18.29-18.31 ps at tt) |
 

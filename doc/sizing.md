@@ -1017,16 +1017,22 @@ of VTC load on smp/smp_b, ~60 fF switched -> ~22 uW, plus crowbar on 30 ps edges
 | Iref from VDD | 12 uW | the bench's 10 uA, counted in the supply | 12 uW (p_iref_uw) |
 | **slice** | **~587 uW** (hand, <= 0.9 mW) | | **0.704 mW** (power_mw; target 0.75, row 1.0) |
 
-With the drawn array (full sign-off run, ramp at tt, the array extracted): 0.805 mW in all;
+With the drawn array and the first stage design (its full sign-off run, ramp at tt, the array
+extracted): 0.805 mW in all;
 clock buffer 48.7 uW, bias 28.6, VTC 213.7, Vernier array 501.2 (the taps' ~8 fF of wire each
 and the gate capacitors: +87 uW on the schematic's 413.9), q buffers 0.7, Iref 12 uW. The hand
 sum did not carry the drawn wire: ~34 taps x 8 fF x 0.36 uW/fF = ~98 uW more, which brings it
-to ~0.69 mW.
+to ~0.69 mW. With the second stage design (tap driver at 250 uA; the full sign-off run of this
+circuit, ramp at tt, the array extracted): the analog supplies 0.890 mW; clock buffer 52.3 uW,
+bias 28.5, VTC 213.3, Vernier array 583.3, q buffers 0.7, Iref 12 uW.
 
 The hand sum misses the lines' crowbar current (both switches conducting through the slow
 ramps: ~80 uW over the hand figure in the stage bench) and the arbiters' input crowbar on the
-slow taps. The encoder draws nothing in ngspice (d_cosim); its power comes from the flow's
-report, not built yet.
+slow taps. The encoder draws nothing in ngspice (d_cosim); at tt the ramp bench runs the routed
+encoder on transistors (`benches/encoder_power.py`, same run): 478 uW on the near-Nyquist
+full-scale sine and 231 uW on the ramp, the q buffers driving it 22.6 / 1.2 uW. The whole slice
+draws 1.435 mW on the sine and 1.122 mW on the ramp against the row's 1.0 mW: not met
+(doc/failures.md, "Supply power with the encoder counted (row power_tt)"; signoff/pending).
 
 ## CI time of the slice benches (review item R22)
 

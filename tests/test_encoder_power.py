@@ -21,9 +21,38 @@ KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 """
 
+# a hand-written SPEF of the case's three nets, in the flow's units (kept here, not as a file)
+TINY_SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "silvern_encoder"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 clk
+*2 ones\[0\]
+*3 therm\[0\]
+
+*PORTS
+clk I
+
+*D_NET *1 0.002
+*CONN
+*END
+
+*D_NET *2 0.0005
+*CONN
+*END
+
+*D_NET *3 0.00125
+*CONN
+*END
+"""
+
 
 def tiny():
-    return (CASES / "encoder_tiny.v").read_text(), (CASES / "encoder_tiny.spef").read_text()
+    return (CASES / "encoder_tiny.v").read_text(), TINY_SPEF
 
 
 def test_cells_in_the_kits_pin_order():

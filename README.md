@@ -129,7 +129,7 @@ SIGNOFF PASS):
 
 ![the drawn Vernier array](doc/vernier_array.png)
 
-CI wall time: 4477 s (74.6 min) for the CI run of the last landing (commit bdfcb2d), against the
+CI wall time: 4569 s (76.2 min) for `.ci/run` on a clean clone of commit 90406d2, against the
 plan's 30 min (signoff/pending, ci_time). In the full sign-off run above the longest bench run
 was the ramp at tt (37 min: the ramp, the near-Nyquist sine, the encoder's flow and the routed
 encoder on transistors), then the ramp at each other corner (18-19 min) and the dnl (18 min).

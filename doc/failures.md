@@ -764,3 +764,12 @@ the commands). None was kept; benches/slice.py only gains a comment on its step.
   and 1.122 mW on the ramp in the full sign-off run of this circuit, with the tree's buffers of
   attempt 1 (encoder 478 / 231 uW).
 
+
+## VTC node at conversion start (review item R5)
+
+- **nref_start_v sits 10.6-17.1 mV above the sampled node** over the six corners (12.1 mV at
+  tt), against R5's 10 mV (vtc bench, schematic, the full sign-off run of the current circuit:
+  nref_start_v less 0.6 V plus err_ref_mv). The review table had it met at 0.597 V, a figure
+  from a VTC before the sampled and held well. Cause: the held well lifts the node at
+  conversion start (~11 mV of it at tt, the cell's comment on XMsdr). Fix: none made; listed
+  in signoff/pending (vtc_budgets).

@@ -1,6 +1,6 @@
 # silvern — review table
 
-The project's one table of the plan's review items (R1 to R26) and of the two cases found by a
+The project's one table of the plan's review items (R1 to R35) and of the two cases found by a
 second reading of the plan, each with its test or run and its status: met, missed (with the
 figure), or not built. "Full run" is the `signoff run signoff/silvern.toml` of the circuit with
 the drawn array, the gate-capacitor dC, the fourth VTC pass and the second stage design (tap
@@ -31,11 +31,20 @@ blocks as schematics; vtc, offset, stage, arbiter and jitter are schematic block
 | R19 | power with no margin | ramp: power_mw and p_*_uw; hand sum in doc/sizing.md | missed: the whole slice, encoder included, 1.435 mW at tt on the near-Nyquist sine, 1.122 on the ramp, against 1.0 (ramp, extracted, full run); three recorded attempts (doc/failures.md); hand sum in doc/sizing.md |
 | R20 | jitter band undefined | jitter: band 250 kHz to each node's noise bandwidth, printed | built; stretch row missed: 23.7 ps at tt (jitter, estimate, full run) |
 | R21 | passive crossings, span at 1.32 V | span at the six {ss, ff} x {1.08, 1.32 V} x {bcs, wcs} cases | run (doc/crossings.md): span 14.99-19.04 at the eight crossings; S(1.32 V)/S(1.08 V) 1.23 (ss) and 1.03 (ff), met; the lowest- and highest-span crossings are project corners |
-| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 4477 s (74.6 min) for the last landing (commit bdfcb2d) against 30 (signoff/pending, ci_time); a conversion's cost measured (doc/sizing.md, "CI time of the slice benches"): device evaluation is 82 % of it and the extraction splits each multi-finger device into its fingers (912 devices against 572) |
+| R22 | CI time with a serial ramp | ramp in 2 segments, swing 1, side by side; reltol 1e-3 in the slice and dnl runs | missed: CI 4569 s (76.2 min) on a clean clone of commit 90406d2 against 30 (signoff/pending, ci_time); a conversion's cost measured (doc/sizing.md, "CI time of the slice benches"): device evaluation is 82 % of it and the extraction splits each multi-finger device into its fingers (912 devices against 572) |
 | R23 | t1, sigma and line power together | sizing note first; stage_sigma; lsb t1/t2; power breakdown | t1 132 ps at tt on the extracted array (110 budget) missed (lsb, full run); sigma met at 1.86 ps; the Vernier array's 583 uW at tt is within a power row that is missed (R19) |
 | R24 | dummy stage 0 unequal, offset +1.5 LSB | both dummy stages 0 on the slow bias; ramp vin_code1_v; dnl and lsb ranges | built; code 1 from 0.626 V at tt (ramp, extracted, full run) |
 | R25 | tie resolution 370 ps, tap load | arbiter bench: resolve_ps; tap load in C_L | missed: 289-317 ps at tt over 30 samples (arbiter, full run, schematic with the drawn taps' wire); pin load 4.8 fF counted in C_L |
 | R26 | span above 16 or offset clips a sine | span_lsb_tt row; vin_code1_v; the sndr bench | met: span 17.36 at tt (span, extracted, full run); the sndr bench is not built |
+| R27 | last decision past the capture at ss; no latency budget | ramp decide_last_ps; vtc start_ps, sink_on_ps; lsb t1 at every corner; arbiter resolve_ps at tt and ss_cold; the layout script's tap wire | not built: the capture clock, the redrawn array and the project row decide_last <= 3450 ps (it comes with them); printed: decide_last 3346 ps tt, 4911 ss_hot, 2516 ff_cold, 3240 x_ss_hv_wcs, 4379 / 4669 over the decided conversions at ss_cold / x_ss_lv_bcs (ramp, extracted, full run); the arbiter bench runs at tt only; the layout script prints tap wire lengths, not fF (signoff/pending, conversion_timing) |
+| R28 | jitter integrated from a static point | jitter bench: per-edge white and flicker parts and their sum | not built: the bench prints the static-point estimate (23.7 ps) and an edge-band figure (1.12 ps) at tt (jitter, schematic, full run), not the per-edge sum; no model (signoff/pending, jitter) |
+| R29 | stress_v on the logic's own Miller kick | vtc stress_v; the kit chain's figure in the pending row | row kept with its list and limit: missed at 1.398 V (vtc, schematic, full run); the switch, steering and cascode pairs alone 1.3106 V (fourth VTC pass); the kit inverter chain's figure is not measured by the project: not built (signoff/pending, stress_v) |
+| R30 | VTC node 11 % MIM | vtc: c_node_ff, MIM share, inl_ps | not built: c_node_ff 58.0 fF at tt, ~11 % of it MIM (hand figure); inl_ps 0.44-2.95 ps over the corners (vtc, schematic, full run); the MIM and detector-gate shares are not printed (signoff/pending, vtc_budgets) |
+| R31 | a narrower pitch alone leaves the tap wire | the layout's tap wire for a trial column and the array; lsb at ss_cold | not built: no arbiter split by input, no trial column; the array keeps its 17.14 um pitch and 8.3 / 8.0 fF a tap (extracted) (signoff/pending, array_taps) |
+| R32 | no stage reaches t1 <= 170 ps at ss | ramp margins at every corner; flow slack against the capture clock | t1 budgets met: 181.9 / 186.7 / 181.9 ps at ss_cold / ss_hot / x_ss_lv_bcs against 190, 132.4 at tt against 135 (lsb, extracted, full run); the delayed capture clock is not built, so the flow times against clk (signoff/pending, conversion_timing) |
+| R33 | clk to start below the recorded detector | vtc: start_ps, sink_on_ps, det_delay_ps, headroom_mv | printed at every corner (vtc, schematic, full run); missed: detector 297 / 327 / 301 ps at ss_cold / ss_hot / x_ss_lv_bcs against 250, clk to start 963 / 1011 / 943 ps against 700 and 737 ps at tt against 500; headroom >= 104.6 mV (signoff/pending, vtc_latency) |
+| R34 | sink steered in before the input switch cuts off | vtc at tt, ss_cold, ff_cold: gain and inl_ps at five inputs, sampled error | not built: the sink is in 472 ps after the clk fall at ss_cold, 301 at tt (sink_on_ps, vtc, schematic, full run); its order against the input switch's cut-off is not measured; the bench converts four inputs (signoff/pending, vtc_latency) |
+| R35 | SNDR stretch row tight at R26's amplitude | sndr bench (10 samples); span rows; the model's SNDR | not built: no model and no sndr bench; span 17.36 at tt (span, extracted, full run) (signoff/pending, sndr) |
 | case A | arbiter offset measured nowhere | arbiter bench, project row arbiter_offset_sigma (1 ps sigma, 30 samples) | missed (R14) |
 | case B | passives paired with transistors one way | crossings with passives swapped | run (doc/crossings.md): with the gate-capacitor dC the LSB no longer follows the passive corner (18.29-18.31 ps at tt) |
 

@@ -15,7 +15,7 @@ still schematics. The Vernier lines run at one current from one bias diode, and 
 carries a small kit NMOS used as a gate capacitor (dC), which takes charge only above its
 threshold, as the next stage's switching does: the LSB is a capacitance difference over a
 mirrored current, and it tracks the VTC gain closely enough that the span holds 14.7-22.0 LSB
-at every corner. The slice converts at tt, ff_cold and ss -20 C 1.32 V; at ss with 1.08 V the
+at every corner (span bench, extracted array, full sign-off run). The slice converts at tt, ff_cold and ss -20 C 1.32 V; at ss with 1.08 V the
 lines are too slow for the 2 ns conversion phase, the last decisions come after the capture
 edge (ss_hot) or arbiters are left undecided at it (ss_cold, x_ss_lv_bcs), and 13-15 codes
 appear (see the table and `signoff/pending`).
@@ -96,7 +96,7 @@ last at the encoder's pins 911 ps after the capture edge. The stress figure read
 terminal pair of the VTC's switch, steering and cascode devices and the gates on smp, smp_b and
 smpd against both rails; at 1.32 V it is the logic edges' overshoot past the rails.
 
-Analog power by block at tt (ramp, each block on its own meter): clock buffer 52.3 uW, bias 28.5,
+Analog power by block at tt (ramp, extracted array, each block on its own meter): clock buffer 52.3 uW, bias 28.5,
 VTC 213.3, Vernier array 583.3 (lines and arbiters), q buffers 0.7, Iref 12 uW; the encoder's
 power is in its section below.
 
